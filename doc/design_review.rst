@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below is a case that failed in the
+plan, the fix that was taken into the architecture, and the bench or run that
+now covers it. Severity is serious where a specification limit would have been
+missed at some corner, moderate where a function or a figure would have been
+wrong without missing a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pfet_01v8 input pair biased at vdd/2 has no headroom at ss, 1.62 V,
+       0 C: its Vsg at 2.5 uA is 0.87 to 1.06 V, so the tail leaves
+       saturation, f_lp falls to a few kHz and the gain to 37.9 dB.
+     - serious
+     - vref is a fixed 0.50 V, the pair is wide (W/L near 1000) with its
+       n-well on its sources, and the tail keeps about 0.19 V at ss_cold.
+     - ac bench: gain_1k_db, f_lp_hz and the tail's Vsd (tail_vsd_v) at
+       every corner; noise at ss_cold
+   * - 2
+     - The noise budget assumed gm/Id of 30 and left out mirror flicker and
+       the kit's nfet channel noise; recomputed it reached 6.1 to 7.6 uVrms
+       at 70 C, and the buffer's noise reached the + input undivided.
+     - serious
+     - Mirror ratio B = 1 with mirrors sized for flicker, a reference filter
+       between vmid and the OTA's + input, and the buffer cut to 2 uA.
+     - noise bench: vn_in_uvrms with the OTA, chain and filter shares
+       (noise_ota_uvrms, noise_chain_uvrms, noise_filter_uvrms);
+       supply_current
+   * - 3
+     - In the kit's BSIM4 the chain's resistance is 4 UT/(Abulk I_F) with
+       Abulk about 1.25, so I_F set from 4 UT/I_F puts the corner at 313 Hz
+       at tt and near 450 Hz at ff_cold, and a model built on the formula is
+       17 to 33 % off.
+     - serious
+     - I_F of about 27 pA, set from a block run of the chain's resistance
+       at zero bias; the model takes that run's resistance.
+     - chain bench (r_chain_ohm, i_f_pa); hp_corner and gain_1k at ff_cold
+   * - 4
+     - A pfet_01v8 output mirror needs 1.31 V of Vsg at ss_cold, which drives
+       the nfet mirror and its cascode into triode (Gm 13 uS, f_lp near
+       8 kHz).
+     - serious
+     - Output mirror and its cascodes in pfet_01v8_lvt.
+     - ac bench: f_lp_hz and gain_1k_db at ss_cold
+   * - 5
+     - With pfet_01v8 chain units, pulling the gates to vss during settle
+       leaves them subthreshold at ss_cold, so the settle pulse does not
+       bring x back.
+     - moderate
+     - Chain and replica units in pfet_01v8_lvt.
+     - startup bench at every corner
+   * - 6
+     - An input step of 20 to 50 mV drives out to its floor, and the chain's
+       current limit brings x back only after 9 to 35 ms.
+     - moderate
+     - settle is asserted by the chip in step with its stimulator; the
+       recovery time is recorded with and without the pulse.
+     - artifact record outside sign-off (not built yet, listed as pending)
+   * - 7
+     - A diode-connected lvt replica of W/L 0.1 at 27 pA has only 11 mV of
+       Vsg at ff and 70 C, so it sits out of saturation and sets I_F about
+       three times too high.
+     - serious
+     - The replica unit is held in saturation by a low-current loop, and the
+       level shifters reproduce a Vsg from -0.05 V to 0.35 V.
+     - chain bench (replica Vsd and Vsg); hp_corner at ff_hot and ss_cold
+   * - 8
+     - The fixed-gate corner lies below 1 Hz at ss and 0 C and at or above
+       f_lp at ff and 27 to 70 C, so a 1 Hz to 1 MHz sweep finds nothing.
+     - moderate
+     - Sweep 10 mHz to 10 MHz, take the corner 3 dB below 40 dB, and let
+       f_hp_fixed_hz fail to measure without voiding the run.
+     - fixedgate bench
+   * - 9
+     - The buffer's load is 3 to 4 pF including its own inn gate, not
+       1.5 pF.
+     - moderate
+     - Miller capacitor of 6 to 8 pF with a kit poly nulling resistor.
+     - loop bench: pm_buffer_deg at every corner
+   * - 10
+     - A 100 MOhm shunt across the bench's reference current adds about 2 %
+       to every mirrored branch.
+     - moderate
+     - 1 GOhm across the reference current source.
+     - every bench (fixture); supply_current
+
+A second review of the plan, again by reading only, added three cases. Each
+was then run on the first-cut channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - While settle is high the chain is a few megohms from out to x, which
+       with C1 puts a pole at 1 to 3 kHz well ahead of C2's zero, so the OTA
+       loop rings during every settle pulse; the loop bench ran only with
+       settle low. Confirmed: 22.9 deg at tt and 4.6 deg at ff_hot.
+     - serious
+     - The loop bench also probes the OTA loop with settle high, held to
+       55 deg. The settle scheme itself is not yet changed and the row is
+       pending.
+     - loop bench: pm_ota_settle_deg at every corner (own row pm_ota_settle)
+   * - 12
+     - The start-up row compared out with its own value at 30 ms, so a
+       channel stuck at a rail, or one whose chain gates never returned from
+       settle, passed. Confirmed in effect: with the new measure the channel
+       does not start at ss_cold and ss_hot.
+     - serious
+     - A 1 kHz, 2 mVpp tone starts at 2 ms, and the channel counts as started
+       from the first period after which every period has its mean within
+       10 mV of the operating point and a tone gain of 39 to 41 dB.
+     - startup bench (settle_ms); the misses at ss_cold and ss_hot are
+       pending
+   * - 13
+     - The replica loop, which sets the chain's gates, had no stability
+       check. The predicted margin of a few degrees did not appear: the
+       loop's dominant pole is the replica drain and it crosses at 1 to
+       2 kHz.
+     - moderate
+     - A command bench breaks the loop at the gate of its sense device in a
+       copy of the signed-off netlist and measures it by double injection,
+       with the channel's loads on gate0, gate1 and gate2.
+     - replica_loop bench: pm_replica, pm_replica_code0 and pm_replica_code7
+       (71.1 to 82.2 deg at every corner)

@@ -1,0 +1,26 @@
+* saitrak channel
+.include wires.spice
+
+.subckt saitrak vdd vss in out vref iref trim[2] trim[1] trim[0] settle
+xcore vdd vss in out vref iref trim[2] trim[1] trim[0] settle out vmid vmid gate1 gate2 gate1 gate2 saitrak_core
+.ends saitrak
+
+* the ota output, the buffer feedback and the chain gates are ports here so
+* that the loop and fixed-gate benches can break them; saitrak joins them
+.subckt saitrak_core vdd vss in out vref iref trim[2] trim[1] trim[0] settle
++ ota_out vmid buffer_inn gate1 gate2 chain_gate1 chain_gate2
+
+* signal path
+xinput in x out input_network
+xota vdd vss vfilt x ota_out ibias_ota ota
+xchain1 x n chain_gate1 mid1 pseudo_resistor
+xchain2 n out chain_gate2 mid2 pseudo_resistor
+
+* references
+xbuffer vdd vss vref buffer_inn vmid ibias_buffer midrail_buffer
+xfilter vmid vfilt gate0 settle vss reference_filter
+xreplica vdd vss ibias_replica vmid trim[2] trim[1] trim[0] settle mid1 mid2 gate0 gate1 gate2 replica_bias
+xbias vdd vss iref ibias_ota ibias_buffer ibias_replica bias_tree
+
+xwires vss in x n out mid1 mid2 gate0 chain_gate1 chain_gate2 vmid vfilt wires
+.ends saitrak_core

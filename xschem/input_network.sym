@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=in dir=in}
+L 7 -60 -20 -40 -20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=x dir=inout}
+L 7 -60 20 -40 20 {}
+B 5 57.5 -2.5 62.5 2.5 {name=out dir=inout}
+L 7 40 0 60 0 {}
+T {@symname} -30 -6 0 0 0.2 0.2 {}
+T {@name} -30 -30 0 0 0.2 0.2 {}

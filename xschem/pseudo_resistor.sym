@@ -1,0 +1,23 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=a dir=inout}
+L 7 -60 0 -40 0 {}
+B 5 57.5 -2.5 62.5 2.5 {name=b dir=inout}
+L 7 40 0 60 0 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=gate dir=in}
+L 7 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=mid dir=inout}
+L 7 0 40 0 60 {}
+T {@symname} -30 -6 0 0 0.2 0.2 {}
+T {@name} -30 -30 0 0 0.2 0.2 {}
