@@ -29,6 +29,8 @@ sim: netlist
 test: netlist
 	tclsh tests/run.tcl | tee build/tests.log
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
 	@echo "tests: $$(tail -n 1 build/tests.log)"
 
 clean:

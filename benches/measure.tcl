@@ -2,13 +2,18 @@ namespace eval measure {}
 
 # file readers
 
-proc measure::read_table {path columns} {
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "measure: no file $path"
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::read_table {path columns} {
+    set lines [split [read_text $path] \n]
     set rows {}
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line $lines {
@@ -37,12 +42,7 @@ proc measure::read_table {path columns} {
 }
 
 proc measure::read_values {path} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path] \n]
     set values [dict create]
     foreach line $lines {
         if {[string trim $line] eq ""} {
@@ -250,12 +250,7 @@ proc measure::nearest_code {corners target} {
 
 # values of one name in the order the deck printed them
 proc measure::read_series {path name} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path] \n]
     set series {}
     foreach line $lines {
         if {[string trim $line] eq ""} {

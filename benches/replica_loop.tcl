@@ -33,13 +33,6 @@ proc split_pin {netlist cell device pin probe} {
     join $result \n
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -101,12 +94,12 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
     cd $folder
     set cells [file join $folder cells_probed.spice]
-    write_file $cells [split_pin [read_file $::env(SIGNOFF_NETLIST)] replica_bias XMSENSE 2 loop]
+    write_file $cells [split_pin [measure::read_text $::env(SIGNOFF_NETLIST)] replica_bias XMSENSE 2 loop]
     foreach code {4 0 7} {
         set path [file join $folder replica_loop_code$code.sp]
         write_file $path [deck $::env(SIGNOFF_HEADER) $cells $code]
         set log [file join $folder replica_loop_code$code.log]
-        if {[catch {exec ngspice -b $path > $log 2>@1}] || [regexp -line {^Error} [read_file $log]]} {
+        if {[catch {exec ngspice -b $path > $log 2>@1}] || [regexp -line {^Error} [measure::read_text $log]]} {
             error "replica_loop: ngspice failed at code $code, see $log"
         }
         set rows [measure::read_table [file join $folder loop_replica_code$code.txt] 5]

@@ -1,5 +1,5 @@
 source [file join $root benches replica_loop.tcl]
-set netlist [read_file [file join $here cases split_cell.spice]]
+set netlist [measure::read_text [file join $here cases split_cell.spice]]
 
 proc probed_line {text prefix} {
     foreach line [split $text \n] {

@@ -4,12 +4,7 @@ from schematic import Sheet, symbol
 root = sys.argv[1]
 sheet = Sheet("bias_tree.py")
 
-sheet.port("iopin", -500, -500, "vdd", 1)
-sheet.port("iopin", -500, -460, "vss", 2)
-sheet.port("iopin", -500, -420, "iref", 3)
-sheet.port("iopin", -500, -380, "ota", 4)
-sheet.port("iopin", -500, -340, "buffer", 5)
-sheet.port("iopin", -500, -300, "replica", 6)
+sheet.ports(-500, -500, [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "iref"), ("iopin", "ota"), ("iopin", "buffer"), ("iopin", "replica")])
 
 sheet.fet("p", "pfet_01v8", "MP0[4:0]", 0, -400, 2, 8, {"D": "iref", "G": "iref", "S": "vdd", "B": "vdd"},
           "iref diode: five 0.1 ua units")

@@ -4,12 +4,7 @@ from schematic import Sheet, symbol
 root = sys.argv[1]
 sheet = Sheet("midrail_buffer.py")
 
-sheet.port("iopin", -500, -500, "vdd", 1)
-sheet.port("iopin", -500, -460, "vss", 2)
-sheet.port("ipin", -500, -420, "inp", 3)
-sheet.port("ipin", -500, -380, "inn", 4)
-sheet.port("opin", -500, -340, "out", 5)
-sheet.port("iopin", -500, -300, "ibias", 6)
+sheet.ports(-500, -500, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("iopin", "ibias")])
 
 sheet.fet("p", "pfet_01v8_lvt", "M0", 0, -400, 2.04, 16, {"D": "ibias", "G": "ibias", "S": "vdd", "B": "vdd"},
           "bias diode: 2 % wide against clm")

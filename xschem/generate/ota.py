@@ -4,12 +4,7 @@ from schematic import Sheet, symbol
 root = sys.argv[1]
 sheet = Sheet("ota.py")
 
-sheet.port("iopin", -1300, -760, "vdd", 1)
-sheet.port("iopin", -1300, -720, "vss", 2)
-sheet.port("ipin", -1300, -660, "inp", 3)
-sheet.port("ipin", -1300, -620, "inn", 4)
-sheet.port("opin", -1300, -560, "out", 5)
-sheet.port("ipin", -1300, -520, "ibias", 6)
+sheet.ports(-1300, -760, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("ipin", "ibias")])
 
 # sizes: width, length, fingers
 pair = (1000, 1, 20)

@@ -48,8 +48,9 @@ class Sheet:
         self.label(x, y + 30, bottom, True)
         self.text(x - 60, y + 50, reason)
 
-    def port(self, kind, x, y, net, number):
-        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{number} lab={net}}}")
+    def ports(self, x, y, pins):
+        for number, (kind, net) in enumerate(pins, 1):
+            self.lines.append(f"C {{{kind}.sym}} {x} {y + 40 * (number - 1)} 0 0 {{name=p{number} lab={net}}}")
 
     def write(self, path):
         with open(path, "w") as handle:
