@@ -133,6 +133,24 @@ proc measure::phase_margin {rows} {
     error "measure: loop gain never crosses unity"
 }
 
+# highest loop gain over the sweep, for a loop that is meant to stay open
+proc measure::peak_gain_db {rows} {
+    set peak {}
+    foreach row $rows {
+        lassign $row frequency x1re x1im i2re i2im
+        set gain [loop_gain [list $x1re $x1im] [list $i2re $i2im]]
+        set magnitude [expr {hypot([lindex $gain 0], [lindex $gain 1])}]
+        set decibels [expr {$magnitude > 0 ? 20*log10($magnitude) : -1e9}]
+        if {$peak eq {} || $decibels > $peak} {
+            set peak $decibels
+        }
+    }
+    if {$peak eq {}} {
+        error "measure: no loop data"
+    }
+    return $peak
+}
+
 # input-referred noise by block
 #
 # values: the noise2 plot as name = rms volts, each name inoise_total
@@ -278,10 +296,17 @@ proc measure::main {command arguments} {
     set folder [folder]
     switch -- $command {
         loop {
-            foreach loop $arguments {
-                set margin [phase_margin [read_table [file join $folder loop_$loop.txt] 5]]
-                puts [format "pm_%s_deg = %.4g" $loop [dict get $margin margin_deg]]
-                puts [format "crossing_%s_hz = %.4g" $loop [dict get $margin crossing_hz]]
+            # a name with :open is a loop that must stay below unity
+            foreach argument $arguments {
+                lassign [split $argument :] loop kind
+                set rows [read_table [file join $folder loop_$loop.txt] 5]
+                if {$kind eq "open"} {
+                    puts [format "loop_gain_%s_db = %.4g" $loop [peak_gain_db $rows]]
+                } else {
+                    set margin [phase_margin $rows]
+                    puts [format "pm_%s_deg = %.4g" $loop [dict get $margin margin_deg]]
+                    puts [format "crossing_%s_hz = %.4g" $loop [dict get $margin crossing_hz]]
+                }
             }
         }
         noise {

@@ -21,6 +21,7 @@ xbuffer vdd vss vref buffer_inn vmid ibias_buffer midrail_buffer
 xfilter vmid vfilt gate0 settle vss reference_filter
 xreplica vdd vss ibias_replica vmid trim[2] trim[1] trim[0] settle mid1 mid2 gate0 gate1 gate2 replica_bias
 xbias vdd vss iref ibias_ota ibias_buffer ibias_replica bias_tree
+xsettle x out vfilt vmid settle vss settle_switch
 
 xwires vss in x n out mid1 mid2 gate0 chain_gate1 chain_gate2 vmid vfilt wires
 .ends saitrak_core

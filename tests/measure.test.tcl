@@ -26,6 +26,10 @@ check loop_margin_other_split {margin [loop_rows 1000 1e3 3e6 0.9 0.1] margin_de
 check loop_positive_feedback {margin [loop_rows 1000 1e3 1e5 0.3 0.7 1] margin_deg} error
 check loop_never_unity {margin [lrange [loop_rows 1000 1e3 1e5 0.3 0.7] 0 300] margin_deg} error
 check loop_below_unity_at_start {margin [lrange [loop_rows 1000 1e3 1e5 0.3 0.7] 700 end] margin_deg} error
+check loop_peak_high {measure::peak_gain_db [loop_rows 1000 1e3 1e5 0.3 0.7]} 60.0 0.01
+check loop_peak_low {measure::peak_gain_db [loop_rows 0.05 1e3 1e5 0.3 0.7]} -26.02 0.01
+check loop_peak_reversed {measure::peak_gain_db [lreverse [loop_rows 0.05 1e3 1e5 0.3 0.7]]} -26.02 0.01
+check loop_peak_empty {measure::peak_gain_db {}} error
 check loop_missing_file {measure::read_table [file join $here cases no_such_file.txt] 5} error
 check loop_garbled_file {measure::read_table [file join $here cases loop_garbled.txt] 5} error
 check loop_short_row {measure::read_table [file join $here cases loop_short_row.txt] 5} error

@@ -63,10 +63,10 @@ C {lab_pin.sym} 580 -300 0 0 {name=p35 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 620 -300 0 1 {name=p36 sig_type=std_logic lab=vmid}
 T {replica: one chain unit, same orientation} 700 -310 0 0 0.2 0.2 {}
 T {drain ~0.32 V, vsd 5 to 9 ut} 700 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CR model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=p37 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 600 -120 0 1 {name=p38 sig_type=std_logic lab=vss}
-T {dominant pole of the replica loop} 700 -160 0 0 0.2 0.2 {}
+T {dominant pole: crossover below the band keeps the loop noise off the gates} 700 -160 0 0 0.2 0.2 {}
 T {loop amplifier} 1080 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MTAIL L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=p39 sig_type=std_logic lab=vdd}
