@@ -110,12 +110,15 @@ was then run on the first-cut channel.
      - While settle is high the chain is a few megohms from out to x, which
        with C1 puts a pole at 1 to 3 kHz well ahead of C2's zero, so the OTA
        loop rings during every settle pulse; the loop bench ran only with
-       settle low. Confirmed: 22.9 deg at tt and 4.6 deg at ff_hot.
+       settle low. Confirmed: 22.9 deg at tt and 4.6 deg at ff_hot before
+       the fix.
      - serious
-     - The loop bench also probes the OTA loop with settle high, held to
-       55 deg. The settle scheme itself is not yet changed and the row is
-       pending.
-     - loop bench: pm_ota_settle_deg at every corner (own row pm_ota_settle)
+     - settle_switch holds x on vfilt and out on vmid while settle is high,
+       so the OTA loop is open during the pulse. The loop bench probes it with
+       settle high and holds its highest loop gain to -20 dB, about the
+       peaking that 55 deg allows; it reaches -25.9 dB at worst.
+     - loop bench: loop_gain_ota_settle_db at every corner (own row
+       settle_loop_gain)
    * - 12
      - The start-up row compared out with its own value at 30 ms, so a
        channel stuck at a rail, or one whose chain gates never returned from
@@ -125,16 +128,18 @@ was then run on the first-cut channel.
      - A 1 kHz, 2 mVpp tone starts at 2 ms, and the channel counts as started
        from the first period after which every period has its mean within
        10 mV of the operating point and a tone gain of 39 to 41 dB.
-     - startup bench (settle_ms); the misses at ss_cold and ss_hot are
-       pending
+     - startup bench (settle_ms): it showed the channel locked at its floor
+       at ss_cold and ss_hot before settle_switch, and 5.99 to 6.99 ms at
+       every corner after it
    * - 13
      - The replica loop, which sets the chain's gates, had no stability
        check. The predicted margin of a few degrees did not appear: the
-       loop's dominant pole is the replica drain and it crosses at 1 to
-       2 kHz.
+       loop's dominant pole is the replica drain, and it crossed at 1 to
+       2 kHz with 71 to 82 deg.
      - moderate
      - A command bench breaks the loop at the gate of its sense device in a
        copy of the signed-off netlist and measures it by double injection,
        with the channel's loads on gate0, gate1 and gate2.
      - replica_loop bench: pm_replica, pm_replica_code0 and pm_replica_code7
-       (71.1 to 82.2 deg at every corner)
+       (88.5 to 92.2 deg at every corner, after the loop was slowed below the
+       band for noise)

@@ -111,3 +111,65 @@ frequency where the OTA takes all of the injected current, so the first loop
 bench stopped with a division by zero. The measurement now uses the same
 expression multiplied out, -(x1 + i2)/(1 + x1 + i2), and was checked against
 a two-pole loop with a known margin (tests/measure.test.tcl).
+
+Settle through the chain
+------------------------
+
+With settle pulling only the chain gates to vss, the chain was a few megohms
+from out to x. With C1 this put a pole at 1 to 3 kHz ahead of C2's zero, and
+the OTA loop kept 22.9 deg of margin at tt and 4.6 deg at ff_hot (loop bench,
+settle high, schematic). At ss_cold and ss_hot the channel rang during the
+pulse, out fell to its floor, and with the gates at vss the chain units near
+ground had no Vsg left to pull it back, so the channel never started
+(startup bench, schematic). settle_switch now holds x on vfilt and out on vmid
+while settle is high, which opens the OTA loop, and the channel starts within
+5.99 to 6.99 ms at every corner.
+
+Settle loop through the buffer
+------------------------------
+
+With the x switch at W/L 0.42/0.5 the OTA loop, meant to be open during settle,
+still reached -10.0 dB at ss_cold near 100 kHz (loop bench, schematic). The
+OTA's output current enters vmid through the out switch and the buffer's output
+impedance passes it to vfilt directly, but to x only through the x switch
+against C1, so the two inputs differ. At W/L 1.26/0.15 the highest loop gain is
+-25.9 to -32.3 dB. The switch is off with its gate 0.5 V below source and drain,
+so the short channel adds no leakage.
+
+Start-up measure and gmin
+-------------------------
+
+After settle, vfilt starts from vmid and moves to its operating point only
+through the 0.3 Hz reference filter. With ngspice's default gmin, 0.50 pA of
+the 0.57 pA that reaches vfilt at ff_hot is gmin across the filter switch's
+junction, which puts the operating point 12 mV from where the channel sits after
+settle and failed the start-up measure at every corner. Every simulation now
+runs with gmin of 1e-15 S, and out's operating point lies within 2 mV of vmid.
+
+Gain with floating chain nodes
+------------------------------
+
+Without settle_switch, the 1 kHz gain at ff_hot moved from 39.83 to 39.69 dB
+when gmin was changed from 1e-15 to 1e-12 S, while with the switch present it
+stays at 39.57 to 39.58 dB (ac runs in a copy of the project). The chain's
+midpoints float between gigaohm devices, and the earlier 5.96 uVrms at ff_hot
+rested on the sensitive solution. The figures in this project come from the
+netlist with the switch.
+
+Replica loop noise
+------------------
+
+The replica loop crossed over at 1.0 to 2.2 kHz. Its devices carry picoamps and
+nanoamps, and their channel noise within the loop's bandwidth lands on all
+three chain gates, moves the floating wells and midpoints, and reaches x. It
+added 3.98 uVrms at ff_hot, and the channel reached 6.08 uVrms against 6
+(noise bench, schematic). Two attempts were made:
+
+1. Four replica stacks in parallel at four times I_F, for half the gate noise
+   voltage at the same Vsg. The loop crossed over at 5 kHz, its margin fell
+   to 25 deg, and the noise rose to 7.52 uVrms. Withdrawn.
+2. The replica drain capacitor raised from 51 fF (5 um x 5 um) to 465 fF
+   (15 um x 15 um), which moves the crossover to 120 to 280 Hz, below the
+   band. The replica share is now 1.47 to 2.43 uVrms, the channel 4.08 to
+   5.19 uVrms, the loop margin 88 to 92 deg, and start-up after settle 5.99
+   to 6.99 ms (whole signoff run, schematic).

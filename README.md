@@ -15,6 +15,7 @@ The corner is set by a pseudo-resistor chain across C2 whose gates track their o
  vref --> midrail_buffer -- vmid -- reference_filter -- vfilt --(+)
  iref --> bias_tree --> ota, midrail_buffer, replica_bias
  vmid, mid1, mid2, trim[2:0], settle --> replica_bias --> gate0, gate1, gate2
+ settle --> settle_switch: x to vfilt, out to vmid
 ```
 
 ## Results at the typical corner
@@ -23,25 +24,35 @@ Every figure below comes from `signoff run signoff/saitrak.toml` on the schemati
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Midband gain at 1 kHz | 39 to 41 dB | 39.76 dB | 39.69 dB (ff_cold) | ac |
-| High-pass -3 dB corner | 150 to 450 Hz | 247.7 Hz | 204.8 to 299.3 Hz | ac |
-| High-pass corner, 20 mismatch samples | 150 to 450 Hz | 213.9 to 308.0 Hz | | ac |
-| Low-pass -3 dB corner | at least 8 kHz | 29.7 kHz | 28.2 kHz (ss_hot) | ac |
-| Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | 5.05 uVrms | 5.96 uVrms (ff_hot) | noise |
-| THD at 1 kHz, 2 mVpp input | at most 1 % | 0.50 % | 0.66 % (ss_cold) | tran |
+| Midband gain at 1 kHz | 39 to 41 dB | 39.73 dB | 39.58 dB (ff_hot) | ac |
+| High-pass -3 dB corner | 150 to 450 Hz | 245.5 Hz | 202.3 to 295.5 Hz | ac |
+| High-pass corner, 20 mismatch samples | 150 to 450 Hz | 212.8 to 304.3 Hz | | ac |
+| Low-pass -3 dB corner | at least 8 kHz | 30.0 kHz | 29.1 kHz (ss_hot) | ac |
+| Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | 4.50 uVrms | 5.19 uVrms (ff_hot) | noise |
+| THD at 1 kHz, 2 mVpp input | at most 1 % | 0.49 % | 0.60 % (ss_cold) | tran |
 | Transient gain at 1 kHz | 39 to 41 dB | 39.84 dB | 39.75 dB (ff_hot) | tran |
-| OTA loop phase margin | at least 55 deg | 86.8 deg | 86.4 deg (ss_hot) | loop |
+| OTA loop phase margin | at least 55 deg | 86.7 deg | 86.3 deg (ss_hot) | loop |
 | Buffer loop phase margin | at least 55 deg | 106.8 deg | 96.5 deg (ff_hot) | loop |
-| Replica loop phase margin, codes 4, 0, 7 | at least 55 deg | 76.4, 81.3, 75.1 deg | 71.1 deg (ff_hot, code 7) | replica_loop |
-| Supply current at 1.8 V, 27 C | at most 15 uA | 13.20 uA | 13.21 uA | supply |
-| Start-up after the supply ramp | at most 10 ms | 4.99 ms | never at ss_cold and ss_hot (pending) | startup |
-| OTA loop phase margin while settle is high | at least 55 deg | 22.9 deg (pending) | 4.6 deg (ff_hot) | loop |
-| High-pass corner after trim (stretch) | 200 to 320 Hz | 247.7 Hz (code 4) | 242.9 Hz (ff_cold) | trim |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 82.8 dB | 81.1 dB (ff_hot) | psrr |
+| OTA loop gain while settle is high | at most -20 dB | -29.7 dB | -25.9 dB (ss_hot) | loop |
+| Replica loop phase margin, codes 4, 0, 7 | at least 55 deg | 89.0, 90.3, 88.7 deg | 88.5 deg (ff_cold, code 7) | replica_loop |
+| Supply current at 1.8 V, 27 C | at most 15 uA | 13.2 uA | 13.2 uA | supply |
+| Start-up after the supply ramp | at most 10 ms | 6.99 ms | 6.99 ms | startup |
+| High-pass corner after trim (stretch) | 200 to 320 Hz | 245.5 Hz (code 4) | 239.0 Hz (ff_cold) | trim |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 83.5 dB | 81.7 dB (ff_hot) | psrr |
 
-The same runs show what the replica bias buys. With the chain gates on one fixed voltage, chosen for 250 Hz at tt and 27 C, the corner spans 3.2 Hz (ss, 0 C) to 6.9 kHz (ff, 70 C). The replica-biased channel spans 206 to 300 Hz over the same process corners and temperatures (fixedgate bench, 37 dB crossing).
+The same runs show what the replica bias buys. With the chain gates on one fixed voltage, chosen for 250 Hz at tt and 27 C, the corner spans 4.8 Hz (ss, 0 C) to 7.4 kHz (ff, 70 C). The replica-biased channel spans 207 to 299 Hz over the same process corners and temperatures (fixedgate bench, 37 dB crossing).
 
-The supply current at tt divides into the OTA 10.43 uA, the mid-rail buffer 1.98 uA, the bias tree 0.70 uA and the replica bias with its reference filter 0.10 uA, each including the bias current that the tree draws from it (supply bench with an ammeter in each block's supply, run outside the project's configuration).
+The supply current at tt divides into the OTA 10.42 uA, the mid-rail buffer 1.98 uA, the bias tree 0.70 uA and the replica bias with its reference filter 0.10 uA, each including the bias current that the tree draws from it (supply bench with an ammeter in each block's supply, run outside the project's configuration).
+
+## Departures from the plan
+
+The channel follows the architecture of the plan with three changes, each found by simulation and kept in doc/failures.rst.
+
+- While settle is high, settle_switch holds x on vfilt and out on vmid, so the OTA loop is open during the pulse and C2 is discharged. Pulling the chain gates to vss alone made the chain a few megohms from out to x, which left the OTA loop with 5 to 23 degrees of margin and locked the channel at its floor after power-up at 1.62 V.
+- The replica loop crosses over at 120 to 280 Hz, below the signal band. Its devices work at picoamps and nanoamps, and with a faster loop their channel noise reached the chain gates and added 2.3 to 4.0 uVrms at the input.
+- I_F0 is 37.7 pA, not 27 pA. The chain bench gives 3.02 GOhm at tt for that current, so the kit's effective factor in R = 4 UT/(k I_F) is 0.91, not the 1.25 the plan assumed.
+
+All simulations run with gmin of 1e-15 S. At the default of 1e-12 S, the conductance ngspice adds across every junction is several times the kit's own leakage at the picoamp nodes and shifted vfilt by about 10 mV.
 
 ## Pins
 
