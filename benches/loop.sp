@@ -52,5 +52,17 @@ ac dec 40 10m 100meg
 let x1 = ac5.x1
 let i2 = -i(vprobe_ota)
 wrdata loop_ota_settle.txt x1 i2
+
+* buffer loop while settle is high and the filter, x and out hang on vmid
+alter iprobe_ota ac = 0
+alter vprobe_buffer ac = 1
+ac dec 40 10m 100meg
+let x1 = v(buffer_inn)
+alter vprobe_buffer ac = 0
+alter iprobe_buffer ac = 1
+ac dec 40 10m 100meg
+let x1 = ac7.x1
+let i2 = -i(vprobe_buffer)
+wrdata loop_buffer_settle.txt x1 i2
 .endc
 .end

@@ -116,7 +116,7 @@ was then run on the first-cut channel.
      - settle_switch holds x on vfilt and out on vmid while settle is high,
        so the OTA loop is open during the pulse. The loop bench probes it with
        settle high and holds its highest loop gain to -20 dB, about the
-       peaking that 55 deg allows; it reaches -25.9 dB at worst.
+       peaking that 55 deg allows; it reaches -26.3 dB at worst.
      - loop bench: loop_gain_ota_settle_db at every corner (own row
        settle_loop_gain)
    * - 12
@@ -143,3 +143,72 @@ was then run on the first-cut channel.
      - replica_loop bench: pm_replica, pm_replica_code0 and pm_replica_code7
        (88.5 to 92.2 deg at every corner, after the loop was slowed below the
        band for noise)
+
+Review of the settle change
+---------------------------
+
+settle_switch, which holds x on vfilt and out on vmid during the settle pulse,
+changes the plan, so it was reviewed in the same way by a reviewer who saw only
+the specification, the plan and a description of the change. The reviewer ran
+small decks on the kit's devices and made hand calculations, and did not run
+the channel. The channel figures in the last column come from the project's
+benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - An x switch of W 1.26 um leaks 0.16 pA from each junction at ff_hot,
+       and ngspice's default gmin adds 0.5 pA more, so a leakage check reads
+       0.66 pA into vfilt against 0.5 pA.
+     - moderate
+     - The x switch is back at minimum width (0.42/0.15), and every run uses
+       gmin of 1e-15 S. At ff_hot 0.07 pA reaches x and 0.14 pA reaches
+       vfilt.
+     - operating point at ff_hot (recorded in the design notes); no row
+   * - 15
+     - A negative input step of more than about 0.6 V with settle low pulls
+       x below vss, and the x switch then conducts from vfilt (1.8 nA at
+       x = -0.2 V), which can pull vfilt down by up to 0.2 V for about
+       0.5 s.
+     - moderate
+     - Not fixed. The specification gives no artifact amplitude. settle must
+       be asserted over any artifact larger than 0.5 V, and the artifact
+       record gets a -1 V step.
+     - artifact record (pending)
+   * - 16
+     - settle no longer stores the OTA's offset, so out steps by about 98
+       times the offset at release and then recovers through the chain.
+     - minor
+     - Checked over mismatch rather than changed.
+     - startup_mismatch (20 samples at tt: 5.99 to 7.99 ms); a 10-sample run
+       at ss_hot gave 6.99 to 8.99 ms
+   * - 17
+     - During the pulse C1 and the filter's 20 pF hang on vmid through
+       low-resistance switches, and the buffer loop loses its margin.
+       Confirmed: 40.0 to 57.0 deg.
+     - moderate
+     - The filter's settle switch is lengthened to 0.42/8, which isolates
+       both capacitors from the buffer.
+     - loop bench: pm_buffer_settle (78.9 deg at worst)
+   * - 18
+     - The loop gain offered as evidence was measured at another x switch
+       size than the one proposed.
+     - minor
+     - Every figure is now from the final sizes.
+     - loop bench: settle_loop_gain (-26.3 dB at worst)
+
+Checked and found sound by the reviewer: the out switch's leakage into vmid
+(0.07 pA with out at 0.40 to 0.60 V), the x switch's off state with x near
+vfilt, the noise of the switch leakage, on-resistance and settling at the
+1.62 V corners, charge injection at the fall of settle (out moves 0.15 to
+0.19 mV), the buffer holding vmid against the OTA's output current, settle held
+high for a long time, and settle toggled with a stimulator. Not checked: the
+window after release while the chain gates climb back from vss, and stray
+capacitance from x to out in a layout.

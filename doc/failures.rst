@@ -123,7 +123,7 @@ pulse, out fell to its floor, and with the gates at vss the chain units near
 ground had no Vsg left to pull it back, so the channel never started
 (startup bench, schematic). settle_switch now holds x on vfilt and out on vmid
 while settle is high, which opens the OTA loop, and the channel starts within
-5.99 to 6.99 ms at every corner.
+6.99 to 7.99 ms at every corner.
 
 Settle loop through the buffer
 ------------------------------
@@ -132,9 +132,17 @@ With the x switch at W/L 0.42/0.5 the OTA loop, meant to be open during settle,
 still reached -10.0 dB at ss_cold near 100 kHz (loop bench, schematic). The
 OTA's output current enters vmid through the out switch and the buffer's output
 impedance passes it to vfilt directly, but to x only through the x switch
-against C1, so the two inputs differ. At W/L 1.26/0.15 the highest loop gain is
--25.9 to -32.3 dB. The switch is off with its gate 0.5 V below source and drain,
-so the short channel adds no leakage.
+against C1, so the two inputs differ. A wider x switch (1.26/0.15) brought this
+to -21.6 dB but leaked 0.16 pA into x and into vfilt at ff_hot.
+
+The same pulse hung C1 and the filter's 20 pF on vmid through low-resistance
+switches, and the buffer loop kept only 40.0 to 57.0 deg while settle was high.
+The filter's settle switch is now 0.42/8, whose resistance isolates both
+capacitors from the buffer and feeds vfilt and x through the same path. The
+buffer loop then keeps 78.9 to 98.5 deg and the OTA loop stays at -26.3 to
+-31.2 dB with the x switch at 0.42/0.15. The switches are off with their gates
+0.5 V below source and drain, so the short channel adds no leakage. At ff_hot
+0.07 pA reaches x and 0.14 pA reaches vfilt (operating point, schematic).
 
 Start-up measure and gmin
 -------------------------
@@ -171,5 +179,5 @@ added 3.98 uVrms at ff_hot, and the channel reached 6.08 uVrms against 6
 2. The replica drain capacitor raised from 51 fF (5 um x 5 um) to 465 fF
    (15 um x 15 um), which moves the crossover to 120 to 280 Hz, below the
    band. The replica share is now 1.47 to 2.43 uVrms, the channel 4.08 to
-   5.19 uVrms, the loop margin 88 to 92 deg, and start-up after settle 5.99
-   to 6.99 ms (whole signoff run, schematic).
+   5.19 uVrms and the loop margin 88 to 92 deg (whole signoff run,
+   schematic).

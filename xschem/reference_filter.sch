@@ -16,12 +16,12 @@ C {lab_pin.sym} 0 -30 0 1 {name=p5 sig_type=std_logic lab=vfilt}
 C {lab_pin.sym} 0 30 0 1 {name=p6 sig_type=std_logic lab=vss}
 T {20 pf, r c squared near 1e-11} 100 -10 0 0 0.2 0.2 {}
 T {vfilt ~0.49 V} 100 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSHORT L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSHORT L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=p7 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 180 0 1 {name=p8 sig_type=std_logic lab=vfilt}
 C {lab_pin.sym} -20 150 0 0 {name=p9 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 20 150 0 1 {name=p10 sig_type=std_logic lab=vss}
-T {settle short, small junction on vfilt} 100 140 0 0 0.2 0.2 {}
+T {settle short, small junction on vfilt; long, so its resistance isolates the filter and c1 from the buffer} 100 140 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -60 0 0 {name=p11 lab=vmid}
 C {iopin.sym} -240 -30 0 0 {name=p12 lab=vfilt}
 C {ipin.sym} -240 0 0 0 {name=p13 lab=gate}

@@ -25,22 +25,24 @@ Every figure below comes from `signoff run signoff/saitrak.toml` on the schemati
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | Midband gain at 1 kHz | 39 to 41 dB | 39.73 dB | 39.58 dB (ff_hot) | ac |
-| High-pass -3 dB corner | 150 to 450 Hz | 245.5 Hz | 202.3 to 295.5 Hz | ac |
+| High-pass -3 dB corner | 150 to 450 Hz | 245.5 Hz | 202.6 to 295.5 Hz | ac |
 | High-pass corner, 20 mismatch samples | 150 to 450 Hz | 212.8 to 304.3 Hz | | ac |
-| Low-pass -3 dB corner | at least 8 kHz | 30.0 kHz | 29.1 kHz (ss_hot) | ac |
+| Low-pass -3 dB corner | at least 8 kHz | 30.0 kHz | 29.2 kHz (ss_cold) | ac |
 | Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | 4.50 uVrms | 5.19 uVrms (ff_hot) | noise |
 | THD at 1 kHz, 2 mVpp input | at most 1 % | 0.49 % | 0.60 % (ss_cold) | tran |
 | Transient gain at 1 kHz | 39 to 41 dB | 39.84 dB | 39.75 dB (ff_hot) | tran |
 | OTA loop phase margin | at least 55 deg | 86.7 deg | 86.3 deg (ss_hot) | loop |
 | Buffer loop phase margin | at least 55 deg | 106.8 deg | 96.5 deg (ff_hot) | loop |
-| OTA loop gain while settle is high | at most -20 dB | -29.7 dB | -25.9 dB (ss_hot) | loop |
+| OTA loop gain while settle is high | at most -20 dB | -30.0 dB | -26.3 dB (ss_hot) | loop |
+| Buffer loop phase margin while settle is high | at least 55 deg | 89.0 deg | 78.9 deg (ff_hot) | loop |
 | Replica loop phase margin, codes 4, 0, 7 | at least 55 deg | 89.0, 90.3, 88.7 deg | 88.5 deg (ff_cold, code 7) | replica_loop |
 | Supply current at 1.8 V, 27 C | at most 15 uA | 13.2 uA | 13.2 uA | supply |
-| Start-up after the supply ramp | at most 10 ms | 6.99 ms | 6.99 ms | startup |
+| Start-up after the supply ramp | at most 10 ms | 6.99 ms | 7.99 ms (ss_hot) | startup |
+| Start-up, 20 mismatch samples | at most 10 ms | 5.99 to 7.99 ms | | startup |
 | High-pass corner after trim (stretch) | 200 to 320 Hz | 245.5 Hz (code 4) | 239.0 Hz (ff_cold) | trim |
 | Supply rejection at 1 kHz (stretch) | at least 40 dB | 83.5 dB | 81.7 dB (ff_hot) | psrr |
 
-The same runs show what the replica bias buys. With the chain gates on one fixed voltage, chosen for 250 Hz at tt and 27 C, the corner spans 4.8 Hz (ss, 0 C) to 7.4 kHz (ff, 70 C). The replica-biased channel spans 207 to 299 Hz over the same process corners and temperatures (fixedgate bench, 37 dB crossing).
+The same runs show what the replica bias buys. With the chain gates on one fixed voltage, chosen for 250 Hz at tt and 27 C, the corner spans 4.8 Hz (ss, 0 C) to 7.5 kHz (ff, 70 C). The replica-biased channel spans 207 to 299 Hz over the same process corners and temperatures (fixedgate bench, 37 dB crossing).
 
 The supply current at tt divides into the OTA 10.42 uA, the mid-rail buffer 1.98 uA, the bias tree 0.70 uA and the replica bias with its reference filter 0.10 uA, each including the bias current that the tree draws from it (supply bench with an ammeter in each block's supply, run outside the project's configuration).
 
@@ -48,7 +50,7 @@ The supply current at tt divides into the OTA 10.42 uA, the mid-rail buffer 1.98
 
 The channel follows the architecture of the plan with three changes, each found by simulation and kept in doc/failures.rst.
 
-- While settle is high, settle_switch holds x on vfilt and out on vmid, so the OTA loop is open during the pulse and C2 is discharged. Pulling the chain gates to vss alone made the chain a few megohms from out to x, which left the OTA loop with 5 to 23 degrees of margin and locked the channel at its floor after power-up at 1.62 V.
+- While settle is high, settle_switch holds x on vfilt and out on vmid, so the OTA loop is open during the pulse and C2 is discharged. Pulling the chain gates to vss alone made the chain a few megohms from out to x, which left the OTA loop with 5 to 23 degrees of margin and locked the channel at its floor after power-up at 1.62 V. The reference filter's own settle switch is long (L of 8 um), so that the 40 pF that hang on vmid through it and the x switch do not load the buffer during the pulse.
 - The replica loop crosses over at 120 to 280 Hz, below the signal band. Its devices work at picoamps and nanoamps, and with a faster loop their channel noise reached the chain gates and added 2.3 to 4.0 uVrms at the input.
 - I_F0 is 37.7 pA, not 27 pA. The chain bench gives 3.02 GOhm at tt for that current, so the kit's effective factor in R = 4 UT/(k I_F) is 0.91, not the 1.25 the plan assumed.
 
