@@ -171,13 +171,24 @@ The replica loop crossed over at 1.0 to 2.2 kHz. Its devices carry picoamps and
 nanoamps, and their channel noise within the loop's bandwidth lands on all
 three chain gates, moves the floating wells and midpoints, and reaches x. It
 added 3.98 uVrms at ff_hot, and the channel reached 6.08 uVrms against 6
-(noise bench, schematic). Two attempts were made:
+(noise bench, schematic, with the sweep that stopped at 9.57 kHz, see below).
+Two attempts were made:
 
 1. Four replica stacks in parallel at four times I_F, for half the gate noise
    voltage at the same Vsg. The loop crossed over at 5 kHz, its margin fell
    to 25 deg, and the noise rose to 7.52 uVrms. Withdrawn.
 2. The replica drain capacitor raised from 51 fF (5 um x 5 um) to 465 fF
    (15 um x 15 um), which moves the crossover to 120 to 280 Hz, below the
-   band. The replica share is now 1.47 to 2.43 uVrms, the channel 4.08 to
-   5.19 uVrms and the loop margin 88 to 92 deg (whole signoff run,
-   schematic).
+   band. The replica share is now 1.48 to 2.46 uVrms, the channel 4.14 to
+   5.28 uVrms and the loop margin 88 to 92 deg (whole signoff run,
+   schematic, integrated to 10 kHz).
+
+Noise integration range
+-----------------------
+
+The noise bench swept 50 points a decade from 200 Hz, whose last point falls
+at 9.57 kHz, so the integral stopped short of 10 kHz. The bench's test on an
+ideal stand-in with only the 1 kohm source noisy read 0.396 uVrms against the
+known 0.403 uVrms. The bench now sweeps linearly in 10 Hz steps from 200 Hz to
+exactly 10 kHz, and the channel's figures rose by about 1.7 % (5.28 uVrms at
+ff_hot, whole signoff run, schematic).

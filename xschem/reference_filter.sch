@@ -15,7 +15,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF[10:0] model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 0 -30 0 1 {name=p5 sig_type=std_logic lab=vfilt}
 C {lab_pin.sym} 0 30 0 1 {name=p6 sig_type=std_logic lab=vss}
 T {20 pf, r c squared near 1e-11} 100 -10 0 0 0.2 0.2 {}
-T {vfilt ~0.49 V} 100 20 0 0 0.2 0.2 {}
+T {vfilt ~0.50 V, 2 mV below vmid at ff_hot} 100 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSHORT L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=p7 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 180 0 1 {name=p8 sig_type=std_logic lab=vfilt}

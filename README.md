@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/saitrak.toml` on the schemati
 | High-pass -3 dB corner | 150 to 450 Hz | 245.5 Hz | 202.6 to 295.5 Hz | ac |
 | High-pass corner, 20 mismatch samples | 150 to 450 Hz | 212.8 to 304.3 Hz | | ac |
 | Low-pass -3 dB corner | at least 8 kHz | 30.0 kHz | 29.2 kHz (ss_cold) | ac |
-| Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | 4.50 uVrms | 5.19 uVrms (ff_hot) | noise |
+| Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | 4.57 uVrms | 5.28 uVrms (ff_hot) | noise |
 | THD at 1 kHz, 2 mVpp input | at most 1 % | 0.49 % | 0.60 % (ss_cold) | tran |
 | Transient gain at 1 kHz | 39 to 41 dB | 39.84 dB | 39.75 dB (ff_hot) | tran |
 | OTA loop phase margin | at least 55 deg | 86.7 deg | 86.3 deg (ss_hot) | loop |
@@ -51,7 +51,7 @@ The supply current at tt divides into the OTA 10.42 uA, the mid-rail buffer 1.98
 The channel follows the architecture of the plan with three changes, each found by simulation and kept in doc/failures.rst.
 
 - While settle is high, settle_switch holds x on vfilt and out on vmid, so the OTA loop is open during the pulse and C2 is discharged. Pulling the chain gates to vss alone made the chain a few megohms from out to x, which left the OTA loop with 5 to 23 degrees of margin and locked the channel at its floor after power-up at 1.62 V. The reference filter's own settle switch is long (L of 8 um), so that the 40 pF that hang on vmid through it and the x switch do not load the buffer during the pulse.
-- The replica loop crosses over at 120 to 280 Hz, below the signal band. Its devices work at picoamps and nanoamps, and with a faster loop their channel noise reached the chain gates and added 2.3 to 4.0 uVrms at the input.
+- The replica loop crosses over at 120 to 280 Hz, below the signal band. Its devices work at picoamps and nanoamps, and with a faster loop their channel noise reached the chain gates and added 2.3 to 4.0 uVrms at the input (1.5 to 2.5 uVrms now).
 - I_F0 is 37.7 pA, not 27 pA. The chain bench gives 3.02 GOhm at tt for that current, so the kit's effective factor in R = 4 UT/(k I_F) is 0.91, not the 1.25 the plan assumed.
 
 All simulations run with gmin of 1e-15 S. At the default of 1e-12 S, the conductance ngspice adds across every junction is several times the kit's own leakage at the picoamp nodes and shifted vfilt by about 10 mV.
@@ -66,7 +66,7 @@ All simulations run with gmin of 1e-15 S. At the default of 1e-12 S, the conduct
 | vref | input | 0.50 V reference for the mid-rail buffer |
 | iref | bias | 0.5 uA drawn from the pin by the chip's reference |
 | trim[2:0] | static input | high-pass trim, code 4 nominal |
-| settle | static input | high pulls the chain gates to vss for a fast reset |
+| settle | static input | high holds x and out at the reference and pulls the chain gates to vss; asserted for 1 ms after power-up and over artifacts |
 
 ## Running it
 
@@ -87,6 +87,6 @@ make test    # the project's own tests, then signoff run on every configuration
 | spice/ | the hand-written channel top (saitrak.spice) and estimated wire loads (wires.spice) |
 | benches/ | ngspice decks, one per figure group, their fixture and the measurement script for figures that ngspice does not compute |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the project's own measurements (tests/cases/ holds their inputs) |
+| tests/ | tests of the project's own measurements, and of every bench on ideal stand-in circuits with known answers (tests/cases/ holds their inputs) |
 | doc/ | design review, design notes and failure notes |
 | flow/ | make-target scripts |
