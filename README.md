@@ -87,6 +87,6 @@ make test    # the project's own tests, then signoff run on every configuration
 | spice/ | the hand-written channel top (saitrak.spice) and estimated wire loads (wires.spice) |
 | benches/ | ngspice decks, one per figure group, their fixture and the measurement script for figures that ngspice does not compute |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the project's own measurements, and of every bench on ideal stand-in circuits with known answers (tests/cases/ holds their inputs) |
+| tests/ | tests of the project's own measurements, and of the decks that compute figures of their own, run on ideal stand-in circuits with known answers (tests/cases/ holds their inputs) |
 | doc/ | design review, design notes and failure notes |
 | flow/ | make-target scripts |
