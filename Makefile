@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer settle_switch
-BENCHES := ac noise tran loop supply startup psrr trim fixedgate chain
+BENCHES := ac noise tran loop supply startup psrr trim fixedgate chain replica_loop
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,7 +1,7 @@
 saitrak chain resistance at zero bias
 * the chain and its replica bias alone, between two 0.50 V nodes; the
-* resistance comes from a 2 mV step, i_f_pa is the replica current drawn
-* from vmid and includes about 0.2 pA of gmin at the replica drain
+* resistance comes from a 2 mV step, and i_f_pa is the replica current drawn
+* from vmid
 
 .param trim_b2=1 trim_b1=0 trim_b0=0
 vsupply vdd 0 {vdd}

@@ -44,7 +44,8 @@ wrong without missing a limit.
      - serious
      - I_F of about 27 pA, set from a block run of the chain's resistance
        at zero bias; the model takes that run's resistance.
-     - chain bench (r_chain_ohm, i_f_pa); hp_corner and gain_1k at ff_cold
+     - chain bench (r_chain_ohm, i_f_pa): 3.05 GOhm with 37.2 pA at tt, so
+       I_F0 is about 37 pA in this kit; hp_corner and gain_1k at ff_cold
    * - 4
      - A pfet_01v8 output mirror needs 1.31 V of Vsg at ss_cold, which drives
        the nfet mirror and its cascode into triode (Gm 13 uS, f_lp near

@@ -91,9 +91,10 @@ Replica current above the plan
 ------------------------------
 
 The kit gives R I_F = 0.114 V for the chain, against 4 UT = 0.103 V, an
-effective factor of 0.91 where the plan took Abulk as 1.25. I_F0 is therefore
-37.7 pA, not 27 pA. The chain bench gives 3.01 GOhm and 37.7 pA at tt and
-3.11 GOhm and 40.1 pA at ff_hot (schematic).
+effective factor of 0.91 where the plan took Abulk as 1.25 (block run).
+I_F0 is therefore about 37 pA, not 27 pA. The chain bench gives 3.05 GOhm
+and 37.2 pA at tt and 3.15 GOhm and 39.4 pA at ff_hot (schematic, gmin of
+1e-15 S).
 
 Symbol and schematic pin directions
 -----------------------------------

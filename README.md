@@ -52,7 +52,7 @@ The channel follows the architecture of the plan with three changes, each found 
 
 - While settle is high, settle_switch holds x on vfilt and out on vmid, so the OTA loop is open during the pulse and C2 is discharged. Pulling the chain gates to vss alone made the chain a few megohms from out to x, which left the OTA loop with 5 to 23 degrees of margin and locked the channel at its floor after power-up at 1.62 V. The reference filter's own settle switch is long (L of 8 um), so that the 40 pF that hang on vmid through it and the x switch do not load the buffer during the pulse.
 - The replica loop crosses over at 120 to 280 Hz, below the signal band. Its devices work at picoamps and nanoamps, and with a faster loop their channel noise reached the chain gates and added 2.3 to 4.0 uVrms at the input (1.5 to 2.5 uVrms now).
-- I_F0 is 37.7 pA, not 27 pA. The chain bench gives 3.02 GOhm at tt for that current, so the kit's effective factor in R = 4 UT/(k I_F) is 0.91, not the 1.25 the plan assumed.
+- I_F0 is about 37 pA, not 27 pA. The chain bench gives 3.05 GOhm and 37.2 pA at tt, so the kit's effective factor in R = 4 UT/(k I_F) is about 0.91, not the 1.25 the plan assumed.
 
 All simulations run with gmin of 1e-15 S. At the default of 1e-12 S, the conductance ngspice adds across every junction is several times the kit's own leakage at the picoamp nodes and shifted vfilt by about 10 mV.
 
