@@ -12,6 +12,12 @@ proc measure::read_text {path} {
     return $text
 }
 
+proc measure::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
 proc measure::read_table {path columns} {
     set lines [split [read_text $path] \n]
     set rows {}

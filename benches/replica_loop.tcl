@@ -33,12 +33,6 @@ proc split_pin {netlist cell device pin probe} {
     join $result \n
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 proc deck {header cells code} {
     set bits [list [expr {$code >> 2 & 1}] [expr {$code >> 1 & 1}] [expr {$code & 1}]]
     return [string map [list @header@ $header @cells@ $cells @b2@ [lindex $bits 0] \
@@ -94,10 +88,10 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
     cd $folder
     set cells [file join $folder cells_probed.spice]
-    write_file $cells [split_pin [measure::read_text $::env(SIGNOFF_NETLIST)] replica_bias XMSENSE 2 loop]
+    measure::write_text $cells [split_pin [measure::read_text $::env(SIGNOFF_NETLIST)] replica_bias XMSENSE 2 loop]
     foreach code {4 0 7} {
         set path [file join $folder replica_loop_code$code.sp]
-        write_file $path [deck $::env(SIGNOFF_HEADER) $cells $code]
+        measure::write_text $path [deck $::env(SIGNOFF_HEADER) $cells $code]
         set log [file join $folder replica_loop_code$code.log]
         if {[catch {exec ngspice -b $path > $log 2>@1}] || [regexp -line {^Error} [measure::read_text $log]]} {
             error "replica_loop: ngspice failed at code $code, see $log"

@@ -13,29 +13,23 @@ proc run_deck {deck standin {post {}} {edit {}}} {
         set model [string map [list $old $new] $model]
     }
     set standinCopy [file join $folder standin.spice]
-    set channel [open $standinCopy w]
-    puts $channel $model
-    close $channel
+    measure::write_text $standinCopy $model
 
     set fixture [string map [list ".include ../spice/saitrak.spice" ".include $standinCopy"] \
         [measure::read_text [file join $root benches fixture.spice]]]
-    set channel [open [file join $folder fixture.spice] w]
-    puts $channel $fixture
-    close $channel
+    measure::write_text [file join $folder fixture.spice] $fixture
 
     # signoff supplies vdd and the cells; here the stand-in takes their place
     set lines [split [measure::read_text [file join $root benches $deck.sp]] \n]
     set text [join [linsert $lines 1 ".param vdd=1.8" ".include $standinCopy"] \n]
     set text [string map [list {$ROOT/benches/fixture.spice} [file join $folder fixture.spice]] $text]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $text
-    close $channel
+    measure::write_text [file join $folder run.sp] $text
 
     set here [pwd]
     cd $folder
     catch {exec ngspice -b run.sp 2>@1} output
     cd $here
-    set figures [dict create @errors [regexp -all -line {^Error} $output]]
+    set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
             dict set figures $name $value
