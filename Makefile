@@ -1,11 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer settle_switch
-BENCHES := ac noise tran loop supply startup psrr trim fixedgate chain replica_loop
+BENCHES := ac noise tran loop supply startup psrr trim fixedgate chain replica_loop midpoint release
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+DRAWN := ota pseudo_resistor replica_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics sim test clean
+.PHONY: all netlist layout schematics sim crossings test clean
 
 all: netlist sim
 
@@ -17,6 +20,14 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# each script draws one cell and writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no layout in $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
 # rewrites the schematics that a script types out
 schematics:
 	for script in xschem/generate/*.py; do \
@@ -26,7 +37,11 @@ schematics:
 sim: netlist
 	tclsh flow/sim.tcl signoff/saitrak.toml tt $(BENCHES)
 
-test: netlist
+# block benches and channel benches at the crossings of the specification's ranges, outside sign-off
+crossings: netlist layout
+	tclsh flow/crossings.tcl
+
+test: netlist layout
 	tclsh tests/run.tcl | tee build/tests.log
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending (signoff/pending):"

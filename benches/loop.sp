@@ -1,6 +1,7 @@
 saitrak loop gains by double injection
 .include $ROOT/benches/fixture.spice
-xdut vdd 0 in out vref iref trim2 trim1 trim0 settle ota_out vmid buffer_inn gate1 gate2 gate1 gate2 saitrak_core
+xdut vdd 0 in out vref iref trim2 trim1 trim0 settle ota_out vmid buffer_inn gate1 gate2 gate1 gate2
++ gate0 gate0 mid1 mid2 mid1 mid2 saitrak_core
 vsupply vdd 0 {vdd}
 vsource source 0 dc 0
 
@@ -39,7 +40,7 @@ let x1 = ac3.x1
 let i2 = -i(vprobe_buffer)
 wrdata loop_buffer.txt x1 i2
 
-* ota loop while settle is high and the chain conducts strongly
+* ota loop while settle is high and the reset switch ties x to out
 alter iprobe_buffer ac = 0
 alterparam settle_dc = 1
 reset
@@ -53,7 +54,7 @@ let x1 = ac5.x1
 let i2 = -i(vprobe_ota)
 wrdata loop_ota_settle.txt x1 i2
 
-* buffer loop while settle is high and the filter, x and out hang on vmid
+* buffer loop while settle is high and the filter capacitor hangs on vmid
 alter iprobe_ota ac = 0
 alter vprobe_buffer ac = 1
 ac dec 40 10m 100meg

@@ -139,24 +139,6 @@ proc measure::phase_margin {rows} {
     error "measure: loop gain never crosses unity"
 }
 
-# highest loop gain over the sweep, for a loop that is meant to stay open
-proc measure::peak_gain_db {rows} {
-    set peak {}
-    foreach row $rows {
-        lassign $row frequency x1re x1im i2re i2im
-        set gain [loop_gain [list $x1re $x1im] [list $i2re $i2im]]
-        set magnitude [expr {hypot([lindex $gain 0], [lindex $gain 1])}]
-        set decibels [expr {$magnitude > 0 ? 20*log10($magnitude) : -1e9}]
-        if {$peak eq {} || $decibels > $peak} {
-            set peak $decibels
-        }
-    }
-    if {$peak eq {}} {
-        error "measure: no loop data"
-    }
-    return $peak
-}
-
 # input-referred noise by block
 #
 # values: the noise2 plot as name = rms volts, each name inoise_total
@@ -204,38 +186,61 @@ proc measure::noise_shares {values groups} {
     return $totals
 }
 
-# start-up: one-period windows after the tone starts
+# start-up: one-period windows after the tone starts, sliding by step
 #
 # rows: time out. A window is good when its mean lies within tolerance of
-# the operating point and its tone gain lies within the gain limits. The
-# channel counts as started at the first window after which every window
-# is good. Returns that time, or "never".
+# the operating point (out's .op value with settle low and no tone) and its
+# tone gain lies within the gain limits. The channel counts as started at
+# the start of the first window after which every window is good. Returns
+# that time, or "never".
 
-proc measure::started_at {rows operating tone_start period amplitude tolerance gain_min gain_max} {
+proc measure::first_row {times time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high)/2}]
+        if {[lindex $times $middle] < $time} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$low > 0 ? $low - 1 : 0}]
+}
+
+proc measure::started_at {rows operating tone_start period amplitude tolerance gain_min gain_max {step 50e-6}} {
     set pi [expr {acos(-1)}]
-    set end [lindex $rows end 0]
+    set times {}
+    set values {}
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
+    }
+    set end [lindex $times end]
+    set count [llength $times]
     set windows {}
-    for {set start $tone_start} {$start + $period <= $end * (1 + 1e-9)} {set start [expr {$start + $period}]} {
-        lappend windows $start
+    for {set k 0} {$tone_start + $k*$step + $period <= $end * (1 + 1e-9)} {incr k} {
+        lappend windows [expr {$tone_start + $k*$step}]
     }
     if {[llength $windows] == 0} {
         error "measure: the run ends before a whole tone period"
     }
     set started never
-    set index 0
-    set count [llength $rows]
+    set points 200
     foreach start $windows {
-        set points 200
+        set index [first_row $times $start]
         set sum 0.0
         set real 0.0
         set imaginary 0.0
         for {set k 0} {$k < $points} {incr k} {
             set time [expr {$start + ($k + 0.5)*$period/$points}]
-            while {$index < $count - 2 && [lindex $rows [expr {$index + 1}] 0] < $time} {
+            while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $time} {
                 incr index
             }
-            lassign [lindex $rows $index] t0 v0
-            lassign [lindex $rows [expr {$index + 1}]] t1 v1
+            set t0 [lindex $times $index]
+            set t1 [lindex $times [expr {$index + 1}]]
+            set v0 [lindex $values $index]
+            set v1 [lindex $values [expr {$index + 1}]]
             set value [expr {$t1 > $t0 ? $v0 + ($v1 - $v0)*($time - $t0)/($t1 - $t0) : $v0}]
             set angle [expr {2*$pi*($time - $tone_start)/$period}]
             set sum [expr {$sum + $value}]
@@ -253,6 +258,44 @@ proc measure::started_at {rows operating tone_start period amplitude tolerance g
         }
     }
     return $started
+}
+
+# settle release: how long after settle falls out last lies outside the
+# band around its operating point; 0 when it never leaves, "never" when it
+# is still outside at the end of the run
+proc measure::release_time {rows operating tolerance fall} {
+    if {[lindex $rows end 0] <= $fall} {
+        error "measure: the run ends before settle falls"
+    }
+    set last {}
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $fall && abs($value - $operating) > $tolerance} {
+            set last $time
+        }
+    }
+    if {$last eq {}} {
+        return 0.0
+    }
+    if {$last == [lindex $rows end 0]} {
+        return never
+    }
+    return [expr {$last - $fall}]
+}
+
+# largest distance of out from its operating point after settle falls
+proc measure::peak_deviation {rows operating fall} {
+    set peak {}
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $fall && ($peak eq {} || abs($value - $operating) > $peak)} {
+            set peak [expr {abs($value - $operating)}]
+        }
+    }
+    if {$peak eq {}} {
+        error "measure: the run ends before settle falls"
+    }
+    return $peak
 }
 
 # trim: the code whose corner lies nearest the target
@@ -302,17 +345,11 @@ proc measure::main {command arguments} {
     set folder [folder]
     switch -- $command {
         loop {
-            # a name with :open is a loop that must stay below unity
-            foreach argument $arguments {
-                lassign [split $argument :] loop kind
+            foreach loop $arguments {
                 set rows [read_table [file join $folder loop_$loop.txt] 5]
-                if {$kind eq "open"} {
-                    puts [format "loop_gain_%s_db = %.4g" $loop [peak_gain_db $rows]]
-                } else {
-                    set margin [phase_margin $rows]
-                    puts [format "pm_%s_deg = %.4g" $loop [dict get $margin margin_deg]]
-                    puts [format "crossing_%s_hz = %.4g" $loop [dict get $margin crossing_hz]]
-                }
+                set margin [phase_margin $rows]
+                puts [format "pm_%s_deg = %.4g" $loop [dict get $margin margin_deg]]
+                puts [format "crossing_%s_hz = %.4g" $loop [dict get $margin crossing_hz]]
             }
         }
         noise {
@@ -322,6 +359,16 @@ proc measure::main {command arguments} {
             dict for {group value} $shares {
                 puts [format "noise_%s_uvrms = %.4g" $group [expr {$value*1e6}]]
             }
+        }
+        release {
+            lassign $arguments fall
+            set operating [dict get [read_values [file join $folder release_op.txt]] out_op]
+            set rows [read_table [file join $folder release.txt] 2]
+            set time [release_time $rows $operating 0.01 $fall]
+            puts [format "release_peak_mv = %.4g" [expr {[peak_deviation $rows $operating $fall]*1e3}]]
+            # still outside the band at the end: a figure far past any limit
+            set figure [expr {$time eq "never" ? 1000 : $time*1e3}]
+            puts [format "release_ms = %.4g" $figure]
         }
         startup {
             lassign $arguments tone_start period amplitude ramp_end

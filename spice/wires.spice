@@ -1,5 +1,5 @@
-* estimated wire loads of the channel, dropped net by net as blocks are drawn
-.subckt wires vss in x n out mid1 mid2 gate0 gate1 gate2 vmid vfilt
+* estimated wire and well loads of the channel, dropped net by net as blocks are drawn
+.subckt wires vss in x n out mid1 mid2 gate0 gate1 gate2 vmid vfilt well0 well1 well2
 
 * c1 array bottom plate, about 130 um x 130 um of met3 over field
 cin_plate in vss 0.45p
@@ -11,7 +11,7 @@ cx x vss 25f
 cbridge x out 2f
 cout out vss 30f
 
-* chain and replica nets
+* chain and replica nets; mid1 and mid2 include the route to the shifters
 cn n vss 4f
 cmid1 mid1 vss 5f
 cmid2 mid2 vss 5f
@@ -20,4 +20,16 @@ cgate1 gate1 vss 8f
 cgate2 gate2 vss 8f
 cvmid vmid vss 20f
 cvfilt vfilt vss 15f
+
+* n-well junctions to the substrate on the picoamp devices' wells. The kit
+* has no n-well to substrate diode, so its p+ to n-well diode stands in: it
+* gives about 160 fF for a chain pair's well at 0.5 V, against 30 fF from
+* Magic's 0.12 fF/um2, and so errs on the heavy side.
+* chain pair: four 2.25/11.25 units in a row, 50 um x 5 um
+xwell1 vss well1 sky130_fd_pr__diode_pd2nw_05v5 area=250 perim=110
+xwell2 vss well2 sky130_fd_pr__diode_pd2nw_05v5 area=250 perim=110
+* replica unit: two units, 26 um x 5 um
+xwell0 vss well0 sky130_fd_pr__diode_pd2nw_05v5 area=130 perim=62
+* reference filter: eight 0.42/20 devices, 165 um x 1.3 um, well on vmid
+xwellf vss vmid sky130_fd_pr__diode_pd2nw_05v5 area=215 perim=333
 .ends wires

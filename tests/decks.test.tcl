@@ -98,17 +98,39 @@ check deck_trim_code6 {figure $trim f_hp_code6} 283.6 2.5
 check deck_trim_pick {figure $trim trim_code} 5
 check deck_trim_corner {figure $trim f_hp_trimmed_hz} 261.2 2.0
 
-# start-up: the high-pass transient keeps the first period's mean 12 mV off
+# start-up: the high-pass transient and the cubic term keep a one-period mean
+# off; trapezoid means of the same waveform are 10.56 mV for the window 0.15 ms
+# after the tone and 9.83 mV for the one at 0.20 ms
 set startup [run_deck startup $channelModel {startup 2e-3 1e-3 1e-3 10e-6}]
-check deck_startup {figure $startup settle_ms} 2.99 0.011
+check deck_startup {figure $startup settle_ms} 2.19 0.011
+
+# release: the settle bump of 50 mV decays with 0.1 ms behind the 15.9 us
+# low-pass, so out is within 10 mV 0.1 ms ln(5 x 0.1/0.0841) after settle falls
+set release [run_deck release $channelModel {release 3e-3}]
+check deck_release {figure $release release_ms} 0.1785 0.003
+check deck_release_peak {figure $release release_peak_mv} 50.0 0.2
 
 # loops: two-pole loops of known margin
-set loop [run_deck loop $loopModel {loop ota buffer ota_settle:open buffer_settle}]
+set loop [run_deck loop $loopModel {loop ota buffer ota_settle buffer_settle}]
 check deck_loop_ota {figure $loop pm_ota_deg} 52.56 0.5
 check deck_loop_ota_crossing {figure $loop crossing_ota_hz} 78611 800
 check deck_loop_buffer {figure $loop pm_buffer_deg} 84.37 0.5
-check deck_loop_open_peak {figure $loop loop_gain_ota_settle_db} 40.0 0.1
+check deck_loop_ota_settle {figure $loop pm_ota_settle_deg} 52.56 0.5
 check deck_loop_buffer_settle {figure $loop pm_buffer_settle_deg} 84.37 0.5
+
+# replica loop at trim weights 1.0, 0.6 and 1.3 (codes 4, 0, 7)
+set replica [run_deck replica_loop $loopModel {loop replica replica_code0 replica_code7}]
+check deck_replica_code4 {figure $replica pm_replica_deg} 51.90 0.5
+check deck_replica_crossing {figure $replica crossing_replica_hz} 7862 80
+check deck_replica_code0 {figure $replica pm_replica_code0_deg} 62.18 0.5
+check deck_replica_code7 {figure $replica pm_replica_code7_deg} 46.68 0.5
+
+# midpoints return 0.4 and 0.25; the worst is taken in either order
+set midpoint [run_deck midpoint $loopModel]
+check deck_midpoint_worst {figure $midpoint midpoint_return} 0.4 0.002
+set swapped [run_deck midpoint $loopModel {} [list "sense_mid1 vss 0.4" "sense_mid1 vss 0.25" "sense_mid2 vss 0.25" "sense_mid2 vss 0.4"]]
+check deck_midpoint_worst_swapped {figure $swapped midpoint_return} 0.4 0.002
+
 
 # chain: 3 Gohm, 37.7 pA from vmid, drain and gate0 0.2 V below vmid
 set chain [run_deck chain $chainModel]
@@ -117,5 +139,6 @@ check deck_chain_current {figure $chain i_f_pa} 37.7 0.1
 check deck_chain_vsd {figure $chain replica_vsd_v} 0.2 0.001
 check deck_chain_vsg {figure $chain replica_vsg_v} 0.2 0.001
 check deck_chain_gates {list [figure $chain gate1_v] [figure $chain gate2_v]} {0.31 0.32}
+check deck_chain_well {figure $chain well_lift_v} 0.09 0.001
 set broken [run_deck chain $chainModel {} [list "bdrain drain vss v = v(vmid) - 0.2" ""]]
 check deck_chain_missing_drain {figure $broken replica_vsd_v} error

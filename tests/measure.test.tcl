@@ -26,10 +26,6 @@ check loop_margin_other_split {margin [loop_rows 1000 1e3 3e6 0.9 0.1] margin_de
 check loop_positive_feedback {margin [loop_rows 1000 1e3 1e5 0.3 0.7 1] margin_deg} error
 check loop_never_unity {margin [lrange [loop_rows 1000 1e3 1e5 0.3 0.7] 0 300] margin_deg} error
 check loop_below_unity_at_start {margin [lrange [loop_rows 1000 1e3 1e5 0.3 0.7] 700 end] margin_deg} error
-check loop_peak_high {measure::peak_gain_db [loop_rows 1000 1e3 1e5 0.3 0.7]} 60.0 0.01
-check loop_peak_low {measure::peak_gain_db [loop_rows 0.05 1e3 1e5 0.3 0.7]} -26.02 0.01
-check loop_peak_reversed {measure::peak_gain_db [lreverse [loop_rows 0.05 1e3 1e5 0.3 0.7]]} -26.02 0.01
-check loop_peak_empty {measure::peak_gain_db {}} error
 check loop_missing_file {measure::read_table [file join $here cases no_such_file.txt] 5} error
 check loop_garbled_file {measure::read_table [file join $here cases loop_garbled.txt] 5} error
 check loop_short_row {measure::read_table [file join $here cases loop_short_row.txt] 5} error
@@ -46,7 +42,7 @@ check noise_missing_file {measure::read_values [file join $here cases no_such_fi
 check noise_garbled_file {measure::read_values [file join $here cases noise_garbled.txt]} error
 check noise_no_devices {measure::noise_shares [dict create inoise_total 1e-6] $groups} error
 
-# start-up windows on a made-up output
+# start-up windows on a made-up output: an offset and a tone that change at release
 proc startup_rows {offset release tone_after tone_before} {
     set pi [expr {acos(-1)}]
     set rows {}
@@ -66,13 +62,42 @@ proc started {rows} {
     measure::started_at $rows 0.5 2e-3 1e-3 1e-3 0.01 39 41
 }
 
-check startup_high_offset {started [startup_rows 0.2 5.3e-3 0.1 0.1]} 0.006 1e-9
-check startup_low_offset {started [startup_rows -0.2 5.3e-3 0.1 0.1]} 0.006 1e-9
-check startup_dead_tone {started [startup_rows 0.0 5.3e-3 0.1 0.0]} 0.006 1e-9
+# a window may hold 0.033 ms of a 0.3 V offset and stay within 10 mV
+check startup_high_offset {started [startup_rows 0.3 5.3e-3 0.1 0.1]} 0.0053 1e-9
+check startup_low_offset {started [startup_rows -0.3 5.3e-3 0.1 0.1]} 0.0053 1e-9
+check startup_later_release {started [startup_rows 0.3 5.72e-3 0.1 0.1]} 0.0057 1e-9
+check startup_dead_tone {started [startup_rows 0.3 5.3e-3 0.1 0.0]} 0.0053 1e-9
 check startup_small_gain {started [startup_rows 0.0 5.3e-3 0.05 0.05]} never
 check startup_double_gain {started [startup_rows 0.0 5.3e-3 0.2 0.2]} never
 check startup_stuck_at_rail {started [startup_rows 1.3 1.0 0.1 0.1]} never
 check startup_too_short {measure::started_at [lrange [startup_rows 0 0 0.1 0.1] 0 250] 0.5 2e-3 1e-3 1e-3 0.01 39 41} error
+
+# release: out leaves its operating point by a decaying step when settle falls
+proc release_rows {step decay} {
+    set rows {}
+    for {set k 0} {$k <= 7000} {incr k} {
+        set time [expr {$k*1e-6}]
+        set value 0.5
+        if {$time >= 3e-3} {
+            set value [expr {$decay > 0 ? 0.5 + $step*exp(-($time - 3e-3)/$decay) : 0.5 + $step}]
+        }
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+check release_above {measure::release_time [release_rows 0.05 1e-4] 0.5 0.01 3e-3} 1.609e-4 2e-6
+check release_below {measure::release_time [release_rows -0.05 1e-4] 0.5 0.01 3e-3} 1.609e-4 2e-6
+check release_slower {measure::release_time [release_rows 0.05 2e-4] 0.5 0.01 3e-3} 3.219e-4 2e-6
+check release_inside {measure::release_time [release_rows 0.005 1e-4] 0.5 0.01 3e-3} 0.0 1e-12
+check release_stuck {measure::release_time [release_rows 0.05 0] 0.5 0.01 3e-3} never
+check release_too_short {measure::release_time [lrange [release_rows 0.05 1e-4] 0 2000] 0.5 0.01 3e-3} error
+set spikes {{0 0.5} {3e-3 0.52} {3.1e-3 0.47} {3.2e-3 0.5}}
+check release_peak {measure::peak_deviation $spikes 0.5 3e-3} 0.03 1e-9
+check release_peak_reversed {measure::peak_deviation {{0 0.5} {3e-3 0.47} {3.1e-3 0.52} {3.2e-3 0.5}} 0.5 3e-3} 0.03 1e-9
+set ::env(SIGNOFF_DIR) [file join $here cases]
+check release_missing_files {measure::main release 3e-3} error
+unset ::env(SIGNOFF_DIR)
 
 # trim picks the code nearest the target
 set rising {150 175 200 226 252 278 303 329}

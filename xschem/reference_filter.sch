@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 120 0 1 {name=p7 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 180 0 1 {name=p8 sig_type=std_logic lab=vfilt}
 C {lab_pin.sym} -20 150 0 0 {name=p9 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 20 150 0 1 {name=p10 sig_type=std_logic lab=vss}
-T {settle short, small junction on vfilt; long, so its resistance isolates the filter and c1 from the buffer} 100 140 0 0 0.2 0.2 {}
+T {settle short, small junction on vfilt; long, so its resistance isolates the filter capacitor from the buffer; it opens before the x to out switch, so its charge moves x and out together} 100 140 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -60 0 0 {name=p11 lab=vmid}
 C {iopin.sym} -240 -30 0 0 {name=p12 lab=vfilt}
 C {ipin.sym} -240 0 0 0 {name=p13 lab=gate}

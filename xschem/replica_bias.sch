@@ -59,9 +59,9 @@ T {eight units in series sink i_f} 700 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MREP[1:0] L=11.25 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=p33 sig_type=std_logic lab=vmid,replica_mid}
 C {lab_pin.sym} 620 -270 0 1 {name=p34 sig_type=std_logic lab=replica_mid,drain}
-C {lab_pin.sym} 580 -300 0 0 {name=p35 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 620 -300 0 1 {name=p36 sig_type=std_logic lab=vmid}
-T {replica: one chain unit, same orientation} 700 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 -300 0 0 {name=p35 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 620 -300 0 1 {name=p36 sig_type=std_logic lab=well0}
+T {replica: one chain unit, same orientation, well on its shifter copy like the pairs} 700 -310 0 0 0.2 0.2 {}
 T {drain ~0.32 V, vsd 5 to 9 ut} 700 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CR model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=p37 sig_type=std_logic lab=drain}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=p91 sig_type=std_logic lab=control}
 C {lab_pin.sym} 1180 0 0 0 {name=p92 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 0 0 1 {name=p93 sig_type=std_logic lab=vdd}
 T {floor current, about half the control current} 1300 -10 0 0 0.2 0.2 {}
-T {keeps the shifter diodes biased while the replica drain slews back after settle, which would otherwise leave the shifter outputs 0.2 V high for 0.3 ms} 1080 60 0 0 0.2 0.2 {}
+T {keeps the shifter diodes biased when the loop amplifier swings low} 1080 60 0 0 0.2 0.2 {}
 T {~0.39 V} 1300 -130 0 0 0.2 0.2 {}
 T {level shifters, index 0 is the replica copy} 1680 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MSRC[2:0] L=4 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -115,15 +115,16 @@ C {lab_pin.sym} 1820 -450 0 1 {name=p62 sig_type=std_logic lab=up[2:0]}
 T {follower up, high density, input is a gate} 1900 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=MDOWN[2:0] L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=p63 sig_type=std_logic lab=up[2:0]}
-C {lab_pin.sym} 1820 -270 0 1 {name=p64 sig_type=std_logic lab=step[2:0]}
-C {lab_pin.sym} 1780 -300 0 0 {name=p65 sig_type=std_logic lab=step[2:0]}
+C {lab_pin.sym} 1820 -270 0 1 {name=p64 sig_type=std_logic lab=well2,well1,well0}
+C {lab_pin.sym} 1780 -300 0 0 {name=p65 sig_type=std_logic lab=well2,well1,well0}
 C {lab_pin.sym} 1820 -300 0 1 {name=p66 sig_type=std_logic lab=up[2:0]}
-T {first diode down, low density} 1900 -310 0 0 0.2 0.2 {}
+T {first diode down, low density; its drain is a low-impedance copy of the midpoint that carries the n-wells} 1900 -310 0 0 0.2 0.2 {}
+T {well0 to well2 ~70 to 80 mV above vmid, mid1, mid2} 1900 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=MOUT[2:0] L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -180 0 1 {name=p67 sig_type=std_logic lab=step[2:0]}
+C {lab_pin.sym} 1820 -180 0 1 {name=p67 sig_type=std_logic lab=well2,well1,well0}
 C {lab_pin.sym} 1820 -120 0 1 {name=p68 sig_type=std_logic lab=gate2,gate1,gate0}
 C {lab_pin.sym} 1780 -150 0 0 {name=p69 sig_type=std_logic lab=gate2,gate1,gate0}
-C {lab_pin.sym} 1820 -150 0 1 {name=p70 sig_type=std_logic lab=step[2:0]}
+C {lab_pin.sym} 1820 -150 0 1 {name=p70 sig_type=std_logic lab=well2,well1,well0}
 T {second diode down, leaves one vt} 1900 -160 0 0 0.2 0.2 {}
 T {gate0 ~0.31 V, 0.16 to 0.49 V over corners} 1900 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTAP[2:0] L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,20 +133,17 @@ C {lab_pin.sym} 1820 30 0 1 {name=p72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=p73 sig_type=std_logic lab=control}
 C {lab_pin.sym} 1820 0 0 1 {name=p74 sig_type=std_logic lab=vss}
 T {diode current from the loop, matched} 1900 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MCLR[2:0] L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 1 {name=p75 sig_type=std_logic lab=gate2,gate1,gate0}
-C {lab_pin.sym} 1820 180 0 1 {name=p76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 150 0 0 {name=p77 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 1820 150 0 1 {name=p78 sig_type=std_logic lab=vss}
-T {settle pull-down, outruns the 9 na source} 1900 140 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p79 lab=vdd}
 C {iopin.sym} -400 -570 0 0 {name=p80 lab=vss}
 C {iopin.sym} -400 -540 0 0 {name=p81 lab=ibias}
 C {ipin.sym} -400 -510 0 0 {name=p82 lab=vmid}
 C {ipin.sym} -400 -480 0 0 {name=p83 lab=trim[2:0]}
-C {ipin.sym} -400 -450 0 0 {name=p84 lab=settle}
 C {ipin.sym} -400 -420 0 0 {name=p85 lab=mid1}
 C {ipin.sym} -400 -390 0 0 {name=p86 lab=mid2}
 C {opin.sym} -400 -360 0 0 {name=p87 lab=gate0}
 C {opin.sym} -400 -330 0 0 {name=p88 lab=gate1}
 C {opin.sym} -400 -300 0 0 {name=p89 lab=gate2}
+C {ipin.sym} -400 -270 0 0 {name=p101 lab=replica_gate}
+C {opin.sym} -400 -240 0 0 {name=p102 lab=well0}
+C {opin.sym} -400 -210 0 0 {name=p103 lab=well1}
+C {opin.sym} -400 -180 0 0 {name=p104 lab=well2}

@@ -4,22 +4,55 @@ K {}
 V {}
 S {}
 E {}
-T {settle high holds x on vfilt and out on vmid, so the ota loop is open during the pulse} -240 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MX L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=p1 lab=x}
-C {lab_pin.sym} 20 -30 0 1 {name=p2 lab=vfilt}
-C {lab_pin.sym} -20 -60 0 0 {name=p3 lab=settle}
-C {lab_pin.sym} 20 -60 0 1 {name=p4 lab=vss}
-T {x to vfilt: minimum junction on x, short for low resistance; off, its gate sits 0.5 V below x} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=p5 lab=out}
-C {lab_pin.sym} 20 130 0 1 {name=p6 lab=vmid}
-C {lab_pin.sym} -20 100 0 0 {name=p7 lab=settle}
-C {lab_pin.sym} 20 100 0 1 {name=p8 lab=vss}
-T {out to vmid, not vfilt: off leakage lands on the buffer, not the + input} 60 80 0 0 0.2 0.2 {}
-C {iopin.sym} -240 -140 0 0 {name=p9 lab=x}
-C {iopin.sym} -240 -110 0 0 {name=p10 lab=out}
-C {iopin.sym} -240 -80 0 0 {name=p11 lab=vfilt}
-C {iopin.sym} -240 -50 0 0 {name=p12 lab=vmid}
-C {ipin.sym} -240 -20 0 0 {name=p13 lab=settle}
-C {iopin.sym} -240 10 0 0 {name=p14 lab=vss}
+T {settle high closes x to out, so the ota holds both at vfilt plus its own offset and c2 is empty} -240 -460 0 0 0.3 0.3 {}
+T {the switch opens about 4 to 10 us after settle falls, once the filter short is off and its charge has settled} -240 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MD[7:0] L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=p1 lab=vdd,pull[6:0]}
+C {lab_pin.sym} 20 -270 0 1 {name=p2 lab=pull[6:0],late}
+C {lab_pin.sym} -20 -300 0 0 {name=p3 lab=settle}
+C {lab_pin.sym} 20 -300 0 1 {name=p4 lab=vdd}
+T {weak pull-up, eight in series: about 0.2 uA at tt} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MDN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=p5 lab=late}
+C {lab_pin.sym} 20 -120 0 1 {name=p6 lab=vss}
+C {lab_pin.sym} -20 -150 0 0 {name=p7 lab=settle}
+C {lab_pin.sym} 20 -150 0 1 {name=p8 lab=vss}
+T {fast pull-down: the switch closes within a few ns of settle rising} 60 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 1 {name=p9 lab=late}
+C {lab_pin.sym} 0 30 0 1 {name=p10 lab=vss}
+T {0.8 pF sets the release delay with the weak pull-up} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=p11 lab=vdd}
+C {lab_pin.sym} 420 -270 0 1 {name=p12 lab=hold}
+C {lab_pin.sym} 380 -300 0 0 {name=p13 lab=late}
+C {lab_pin.sym} 420 -300 0 1 {name=p14 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 1 {name=p15 lab=hold}
+C {lab_pin.sym} 420 -120 0 1 {name=p16 lab=vss}
+C {lab_pin.sym} 380 -150 0 0 {name=p17 lab=late}
+C {lab_pin.sym} 420 -150 0 1 {name=p18 lab=vss}
+T {inverter, no static current} 460 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=p19 lab=x}
+C {lab_pin.sym} 420 30 0 1 {name=p20 lab=out}
+C {lab_pin.sym} 380 0 0 0 {name=p21 lab=hold}
+C {lab_pin.sym} 420 0 0 1 {name=p22 lab=vss}
+T {x to out: minimum size, least charge into x; about 2 kohm on} 460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MRL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=p28 lab=out}
+C {lab_pin.sym} 820 -270 0 1 {name=p29 lab=load}
+C {lab_pin.sym} 780 -300 0 0 {name=p30 lab=hold}
+C {lab_pin.sym} 820 -300 0 1 {name=p31 lab=vss}
+T {adds a load to out while the ota runs at unity feedback} 860 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MCL[15:0] L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -180 0 1 {name=p32 lab=vdd}
+C {lab_pin.sym} 820 -120 0 1 {name=p33 lab=vdd}
+C {lab_pin.sym} 780 -150 0 0 {name=p34 lab=load}
+C {lab_pin.sym} 820 -150 0 1 {name=p35 lab=vdd}
+T {gate capacitors, about 9 to 11 pF: with c1 on out the unity loop crosses near 200 kHz, below the ota's mirror poles} 860 -160 0 0 0.2 0.2 {}
+C {iopin.sym} -240 -380 0 0 {name=p23 lab=x}
+C {iopin.sym} -240 -350 0 0 {name=p24 lab=out}
+C {ipin.sym} -240 -320 0 0 {name=p25 lab=settle}
+C {iopin.sym} -240 -290 0 0 {name=p26 lab=vdd}
+C {iopin.sym} -240 -260 0 0 {name=p27 lab=vss}

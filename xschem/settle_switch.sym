@@ -15,12 +15,10 @@ B 5 -62.5 -42.5 -57.5 -37.5 {name=x dir=inout}
 L 7 -60 -40 -40 -40 {}
 B 5 57.5 -42.5 62.5 -37.5 {name=out dir=inout}
 L 7 40 -40 60 -40 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=vfilt dir=inout}
-L 7 -60 0 -40 0 {}
-B 5 57.5 -2.5 62.5 2.5 {name=vmid dir=inout}
-L 7 40 0 60 0 {}
 B 5 -62.5 37.5 -57.5 42.5 {name=settle dir=in}
 L 7 -60 40 -40 40 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 7 0 -60 0 -80 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 L 7 0 60 0 80 {}
 T {@symname} -30 -6 0 0 0.2 0.2 {}
