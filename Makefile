@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout schematics sim crossings test clean
+.PHONY: all netlist layout plots schematics sim crossings test clean
 
 all: netlist sim
 
@@ -23,10 +23,16 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 layout: $(LAYOUTS)
 
 # each script draws one cell and writes build/layout/CELL.gds
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
+# small pictures of the drawn cells for the documents; they are committed
+plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds flow/plot_layout.py
+	klayout -zz -r flow/plot_layout.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=600
 
 # rewrites the schematics that a script types out
 schematics:

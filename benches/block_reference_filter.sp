@@ -1,11 +1,13 @@
 reference_filter resistance, capacitance and short
-xdut vmid vfilt gate 0 0 reference_filter
+* gate and well as the replica sets them at tt: 0.28 V and 0.09 V above vmid
+xdut vmid vfilt gate 0 0 well reference_filter
 vmid vmid 0 dc 0.5
 vgate gate 0 dc 0.28
+vwell well 0 dc 0.59
 vfilt vfilt 0 dc 0.5 ac 1
 
 * second copy with settle high for the short
-xshort vmid_short vfilt_short gate vdd 0 reference_filter
+xshort vmid_short vfilt_short gate vdd 0 well reference_filter
 vsupply vdd 0 {vdd}
 vmid_short vmid_short 0 dc 0.499
 vfilt_short vfilt_short 0 dc 0.501

@@ -4,10 +4,10 @@ xdut vdd 0 in out vref iref trim2 trim1 trim0 settle saitrak
 vsupply vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
 
-* a second channel whose chain gates sit on one fixed voltage; 0.284 V gave
-* 249 Hz at tt and 27 C in a sweep of 0.270 to 0.286 V; its replica outputs
-* are left unloaded
-.param gate_fixed=0.284
+* a second channel whose chain gates sit on one fixed voltage; 0.279 V gave
+* 251 Hz at tt and 27 C with the drawn chain, in a sweep of 0.278 to 0.284 V;
+* its replica outputs are left unloaded
+.param gate_fixed=0.279
 xfixed vdd 0 in_fixed out_fixed vref iref_fixed trim2 trim1 trim0 settle
 + out_fixed vmid_fixed vmid_fixed gate1_free gate2_free gate_fixed gate_fixed
 + gate0_fixed gate0_fixed mid1_fixed mid2_fixed mid1_fixed mid2_fixed saitrak_core

@@ -1,4 +1,4 @@
-saitrak midpoint loop, broken at each level shifter input
+saitrak midpoint loops, broken at each level shifter input, at trim codes 4, 0 and 7
 * the shifter input is a gate, so driving it from a source and reading the
 * midpoint gives the return ratio; the 1e12 H choke keeps the operating point
 .include $ROOT/benches/fixture.spice
@@ -16,19 +16,31 @@ vdrive2 drive2 0 dc 0 ac 0
 
 .control
 set num_threads=1
-alter vdrive1 ac = 1
-ac dec 20 1 10meg
-let ratio = vm(mid1)/vm(sense_mid1)
-meas ac midpoint1_return max ratio
-meas ac midpoint1_peak_hz max_at ratio
-set first = $&midpoint1_return
-alter vdrive1 ac = 0
-alter vdrive2 ac = 1
-ac dec 20 1 10meg
-let ratio = vm(mid2)/vm(sense_mid2)
-meas ac midpoint2_return max ratio
-meas ac midpoint2_peak_hz max_at ratio
-let midpoint_return = ($first + midpoint2_return + abs($first - midpoint2_return))/2
-echo "midpoint_return = $&midpoint_return"
+set worst = 0
+foreach code 4 0 7
+  if $code = 0
+    alterparam trim_b2 = 0
+    reset
+  end
+  if $code = 7
+    alterparam trim_b2 = 1
+    alterparam trim_b1 = 1
+    alterparam trim_b0 = 1
+    reset
+  end
+  foreach pair 1 2
+    alter vdrive1 ac = 0
+    alter vdrive2 ac = 0
+    alter vdrive{$pair} ac = 1
+    ac dec 20 1 10meg
+    let ratio = vm(mid{$pair})/vm(sense_mid{$pair})
+    let peak = vecmax(ratio)
+    echo "midpoint{$pair}_return_code{$code} = $&peak"
+    if peak > $worst
+      set worst = $&peak
+    end
+  end
+end
+echo "midpoint_return = $worst"
 .endc
 .end

@@ -117,8 +117,10 @@ was then run on the first-cut channel.
      - settle_switch holds x on vfilt and out on vmid while settle is high,
        so the OTA loop is open during the pulse. The loop bench probes it with
        settle high and holds its highest loop gain to -20 dB, about the
-       peaking that 55 deg allows; it reaches -26.3 dB at worst.
-     - loop bench: loop_gain_ota_settle_db at every corner (own row
+       peaking that 55 deg allows; it reaches -26.3 dB at worst. Later
+       replaced by the reset of finding R1, which closes the loop through a
+       switch instead.
+     - loop bench: pm_ota_settle at every corner (own row, replacing
        settle_loop_gain)
    * - 12
      - The start-up row compared out with its own value at 30 ms, so a
@@ -187,9 +189,9 @@ benches on the schematic.
      - settle no longer stores the OTA's offset, so out steps by about 98
        times the offset at release and then recovers through the chain.
      - minor
-     - Checked over mismatch rather than changed.
-     - startup_mismatch (20 samples at tt: 5.99 to 7.99 ms); a 10-sample run
-       at ss_hot gave 6.99 to 8.99 ms
+     - Checked over mismatch at first; fixed with R1, where the OTA holds x
+       at its own offset during settle and out no longer steps.
+     - release_mismatch (20 samples at tt) and startup_mismatch
    * - 17
      - During the pulse C1 and the filter's 20 pF hang on vmid through
        low-resistance switches, and the buffer loop loses its margin.
@@ -203,7 +205,7 @@ benches on the schematic.
        size than the one proposed.
      - minor
      - Every figure is now from the final sizes.
-     - loop bench: settle_loop_gain (-26.3 dB at worst)
+     - loop bench: pm_ota_settle, which replaced settle_loop_gain
 
 Checked and found sound by the reviewer: the out switch's leakage into vmid
 (0.07 pA with out at 0.40 to 0.60 V), the x switch's off state with x near
@@ -213,3 +215,162 @@ vfilt, the noise of the switch leakage, on-resistance and settling at the
 high for a long time, and settle toggled with a stimulator. Not checked: the
 window after release while the chain gates climb back from vss, and stray
 capacitance from x to out in a layout.
+
+Review of the first channel
+---------------------------
+
+The first channel, with every leaf cell as transistors, was read as at a
+design review: its netlists, its operating points at the worst corners and its
+waveforms around the settle pulse. Its findings are taken in below with the
+row, test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - When settle fell the three gates climbed from vss, each gate coupled
+       into its pair's well, which was the midpoint, and the shifter followed
+       that midpoint, so the step regenerated. At tt out fell to 0.22 V and
+       came back within 10 mV only about 6 ms after release.
+     - serious
+     - The gates are no longer pulled down. settle_switch ties x to out
+       while settle is high and opens after the filter short, and the wells
+       move off the midpoints (R2).
+     - release bench: release_ms at every corner and release_mismatch over
+       20 samples (own rows, at most 1 ms); midpoint bench:
+       midpoint_return (own row, at most 0.5)
+   * - R2
+     - No netlist carried the n-well junctions of the chain pairs. With a
+       well of 250 um2 on each midpoint the gain reached 40.81 dB at ss_cold
+       and THD 0.93 %, and the start-up measure never counted the channel as
+       started.
+     - serious
+     - Every n-well on a picoamp node carries its junction as an estimated
+       load in wires.spice until the cell is drawn, and the wells of the
+       chain and the replica sit on a shifter copy of the midpoint (see the
+       chain notes).
+     - gain_1k, thd, lp_corner and startup at every corner with the
+       junctions in; extracted well capacitance against the estimate in the
+       layout notes
+   * - R3
+     - The filter's settle short dumped its channel charge on vfilt as
+       settle fell, and out kicked 34 mV low at tt.
+     - moderate
+     - The short opens 3.6 to 7.8 us before the x to out switch, so x and out
+       move with vfilt.
+     - release bench: release_ms and release_peak_mv
+   * - R4
+     - With no settle pulse at power-up the channel had not started after
+       1 s.
+     - moderate
+     - The chip asserts settle after power-up and over artifacts; the case
+       is recorded rather than gated.
+     - artifact record (pending)
+   * - R5
+     - The start-up measure stepped in whole 1 ms windows, so a change under
+       1 ms could not show, and it did not say which reference the mean is
+       compared with.
+     - moderate
+     - The windows slide by 50 us, and the mean is compared with out's
+       operating point with settle low and no tone.
+     - tests/measure.test.tcl: startup_later_release (5.70 ms against
+       5.30 ms, both 6 ms under the old measure) and the deck test on a
+       stand-in
+   * - R6
+     - The replica loop bench held the chain's ends on sources, so it never
+       saw the midpoint loop.
+     - moderate
+     - The replica loop is broken at a port between gate0 and the replica's
+       gates inside the whole channel, with the chain and both midpoint loops
+       closed, at trim codes 4, 0 and 7.
+     - replica_loop bench: pm_replica, pm_replica_code0, pm_replica_code7
+
+Review of the chain and settle change
+-------------------------------------
+
+Moving the wells off the midpoints and resetting the OTA through x to out
+change the plan, so the change was reviewed by a reviewer who saw only the
+specification, the plan and a description of the change. The reviewer ran
+small decks on the kit's devices, with an ideal stand-in for the level shifter
+and the OTA, and made hand calculations, and did not run the channel. The
+figures in the last column come from the project's benches, with the ota,
+pseudo_resistor and replica_bias extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The midpoint loop's return ratio depends on I_F and temperature,
+       because most of it comes through the inner nodes between each half's
+       two units, which follow gate and well. With the 2.5 um MIM the
+       reviewer's stand-in reached 0.495 at ff_hot and 0.51 at ff_hot with
+       trim code 7.
+     - moderate
+     - The midpoint MIM is 3 um x 3 um, and the midpoint bench takes the
+       worst of both pairs at trim codes 4, 0 and 7.
+     - midpoint bench: midpoint_return at every corner and three codes
+   * - 20
+     - The 80 to 90 mV of reverse body bias raises the replica's Vsg by
+       about 23 mV, so at ss_cold the chain gates sit 0.13 V above vss and
+       the shifter must reach up to 0.37 V of Vsg at trim code 7, beyond the
+       plan's 0.35 V.
+     - moderate
+     - None needed: the chain still follows the trim code at ss_cold
+       (290 Hz at code 7 against 226 Hz at code 4), and the replica loop
+       keeps its margin at code 7.
+     - trim bench (f_hp_code0 to f_hp_code7 at every corner);
+       pm_replica_code7
+   * - 21
+     - gate0 also sets the reference filter's pseudo-resistor, whose well
+       stayed on vmid, so its conductance rose by about 1.7 times with the
+       replica's Vsg, and the filter's noise share with it.
+     - moderate
+     - The filter's well moves onto the replica's shifter copy of vmid
+       (well0), so the filter again runs at the replica's density. Its noise
+       share is 0.30 uVrms at tt, against 0.55 uVrms before.
+     - noise bench: noise_filter_uvrms at every corner
+   * - 22
+     - If the load switch on out opened when settle falls, the unity loop
+       would run without it until the x to out switch opens, at 54 deg.
+     - moderate
+     - None needed: both switches take the same delayed gate (hold), so the
+       load leaves out together with the reset.
+     - the settle_switch schematic
+   * - 23
+     - The settle loop's margin rests on C1 being grounded through the
+       source. With an open input the reviewer's stand-in gave 49 deg, and
+       31 deg in the window of finding 22.
+     - moderate
+     - Not changed. With the channel's own OTA the settle loop keeps 59.8
+       and 59.0 deg with a 100 kOhm source (tt, ss_hot, loop bench with
+       the source resistor changed), and an electrode's impedance is far
+       lower near the 200 kHz crossover. An open input also takes the
+       normal loop to 54 to 58 deg, so the datasheet will say that the
+       input must not be left open.
+     - loop bench runs with 100 kOhm, 1 MOhm and 1 GOhm sources (recorded
+       here, not gated)
+
+Checked and found sound by the reviewer: the leakage of the chain's diffusions
+into x with the wells 80 mV above them (30 fA at 70 C), the absence of forward
+bias on the chain's junctions with large signals, the tracking of the corner
+with the new wells (within 1.1 % of the old scheme at all five corners in an
+ideal-amplifier channel), the gain cost of the midpoint MIM, the x to out
+switch's release step (1.0 to 3.1 mV), its on resistance and its off leakage,
+the delay cell at each corner with fast and slow settle edges, settle held high
+or pulsed twice, and the offset argument for tying x to out. Noted, not a
+fault: an offset at a shifter's well node moves gate and well together, which
+changes a pair's conductance by 3.2 %/mV against 2.4 %/mV for a gate offset;
+the hp_corner_mismatch row covers it. Not run by the reviewer: start-up, THD,
+noise and f_lp, which need the real shifter, OTA and filter.

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each note records a failure met while the first cut of the channel was built,
-its cause and its fix. Figures marked "block run" come from block-level decks
-at the typical corner on the schematic that were used while the cell was sized
-and are not kept in the project; the others name the project's bench.
+Each note records a failure met while the channel was built, its cause and its
+fix. Figures marked "block run" come from block-level decks at the typical
+corner on the schematic that were used while the cell was sized and are not
+kept in the project, and those marked "scratch run" from copies of the channel
+netlist with one change, also not kept; the others name the project's bench.
 
 OTA mirror noise
 ----------------
@@ -193,3 +194,76 @@ ideal stand-in with only the 1 kohm source noisy read 0.396 uVrms against the
 known 0.403 uVrms. The bench now sweeps linearly in 10 Hz steps from 200 Hz to
 exactly 10 kHz, and the channel's figures rose by about 1.7 % (5.28 uVrms at
 ff_hot, whole signoff run, schematic).
+
+Well junctions on the midpoints
+-------------------------------
+
+With each pair's n-well on its midpoint and the well's junction to the
+substrate added as an estimated load (the kit's p+ to n-well diode of 250 um2
+and 110 um, about 160 fF), the gain at 1 kHz rose to 41.14 dB at ss_cold,
+41.22 dB at tt and 41.26 dB at ff_hot, and f_lp fell to 17 to 19 kHz (scratch
+run, schematic). The well took about 3/16 of its capacitance from C2 at each
+midpoint. The wells now sit on a shifter copy of the midpoint (see the chain
+notes), and the gain is 39.83 to 40.13 dB over the corners (signoff run,
+schematic).
+
+Well on the shifter follower
+----------------------------
+
+The first place tried for the wells was the level shifter's follower output
+(node up), 0.36 V above the midpoint at tt. The replica, with its well on its
+own follower, then needed more Vsg than its loop could give: its drain sat at
+7 mV at tt and 1.4 mV at ss_cold, and the corner fell to 51 Hz and 11 Hz
+(scratch run, schematic). The wells moved to the node between the shifter's two
+diodes, 70 to 90 mV above the midpoint.
+
+Midpoint loop with the wells moved
+----------------------------------
+
+With gate and well both following the midpoint, the midpoint loop still
+returned 0.53 at tt and 0.51 at ff_hot, broken at the shifter input, because
+the units' weak-inversion gate-to-channel capacitance and their junctions to
+the well, about 20 fF, stay bootstrapped against only 5 fF of wiring to ground
+(scratch run, schematic). A 2.5 um x 2.5 um MIM from each midpoint to vss
+brought the return ratio to 0.31 to 0.44 over the corners (midpoint bench,
+signoff run, schematic), and the review of the change showed that it rises
+with the trim code. The MIM is now 3 um x 3 um, and the worst of both pairs
+at codes 4, 0 and 7 is 0.25 to 0.41 over the corners (signoff run, extracted
+core).
+
+Filter short charge at release
+------------------------------
+
+With the x to out switch and the filter short both driven by settle, the
+filter short's channel charge moved vfilt by 0.3 to 0.8 mV just as x was let go,
+and out kicked by 33 to 76 mV and took 0.9 to 1.3 ms to come back within 10 mV
+(scratch run of a 1 ms pulse while running, schematic, all five corners). The
+x to out switch now opens 4 to 10 us after the filter short, and out stays
+within 4.4 mV (scratch run) and 0 ms outside the band (release bench).
+
+Narrow long pfet at ss
+----------------------
+
+A pfet_01v8 of W/L 0.42/20 in the release delay stopped ngspice at ss_cold and
+ss_hot: its model bin has a negative Pclm there. The pull-up is now eight
+0.42/8 units in series.
+
+Transient step in the release run
+---------------------------------
+
+Run with a 2 us step and a 5 us largest step, the release deck showed out
+drifting by up to 9 mV after release, while the same circuit with a 1 us
+largest step stayed within 2.3 mV at tt (scratch runs). The release bench runs
+with a largest step of 1 us.
+
+Unity loop during settle
+------------------------
+
+With the x to out switch closed, C1 hangs on out and the OTA's unity loop
+crossed at 230 to 260 kHz, close to its mirror poles, with 53.7 deg at ss_hot
+and 54.4 deg at tt (loop bench, schematic). Sixteen pfet_01v8 gate capacitors
+of 10 um x 10 um (9 to 12 pF) on out through a second switch while settle is
+high gave 58.7 to 62.9 deg on the schematic, but only 56.6 deg at ss_hot once
+the OTA's extraction was simulated (signoff run with the core extracted). There
+are now twenty-four (13 to 18 pF), and the loop keeps 59.9 deg at ss_hot and
+ss_cold and 63.0 deg at tt (loop bench, extracted core).

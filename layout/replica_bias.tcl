@@ -1,19 +1,7 @@
 load replica_bias -force
 drc off
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via with its two metals, centered on x y
-proc via {cut x y} {
-    set sizes {via1 {metal1 metal2 0.16 0.13} via2 {metal2 metal3 0.25 0.14} via3 {metal3 metal4 0.25 0.16}}
-    lassign [dict get $sizes $cut] lower upper metal half
-    paint_box $lower [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
-    paint_box $upper [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
-    paint_box $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # every via onto a metal2 bus, by net and height; the buses are drawn to the channel at the end
 set buses {}
@@ -24,17 +12,18 @@ proc attach {net y x} {
 
 # the kit draws at the origin, so each device is drawn once in its own cell
 # and placed by the center of its diffusion
-proc device {kind x y parameters} {
+proc device {kind x y parameters {layer pdiff,ndiff}} {
     global outline wells
     set cell replica_bias_${kind}_[join [lmap {key value} $parameters {string map {. p} $value}] _]
     if {![info exists outline($cell)]} {
         load $cell -force
         box values 0 0 0 0
         sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
+        # select bbox answers in internal units of 5 nm
         box values -1000000 -1000000 1000000 1000000
         set outline($cell) {}
-        foreach layer {pdiff,ndiff nwell} {
-            select area $layer
+        foreach type [list $layer nwell] {
+            select area $type
             lappend outline($cell) [lmap value [select bbox] {expr {$value / 200.0}}]
         }
         select clear
@@ -53,8 +42,9 @@ proc device {kind x y parameters} {
 }
 
 # one device of count fingers; stripe nets from the left, each taken down to its bus,
-# and the gate contacts along the top joined into one bar
-proc fingers {kind x y width length nets buses gate} {
+# and the gate contacts along the top joined into one bar. A dummy end finger has its
+# gate tied to the outer stripe instead.
+proc fingers {kind x y width length nets buses gate {dummies {}}} {
     device $kind $x $y [list w $width l $length nf [expr {[llength $nets] - 1}] guard 0 botc 0]
     set count [expr {[llength $nets] - 1}]
     set pitch [expr {$length + 0.29}]
@@ -73,8 +63,22 @@ proc fingers {kind x y width length nets buses gate} {
 
     set pad [expr {$y + $width / 2.0 + ([string match n* $kind] ? 0.275 : 0.32)}]
     set half [expr {($length - 0.04) / 2.0}]
+    set first [expr {$x - ($count - 1) / 2.0 * $pitch}]
     set last [expr {$x + ($count - 1) / 2.0 * $pitch}]
-    paint_box metal1 [expr {2 * $x - $last - $half}] [expr {$pad - 0.115}] [expr {$last + $half}] [expr {$pad + 0.115}]
+    foreach side $dummies {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set stripe [expr {$x + $sign * $count / 2.0 * $pitch}]
+        set dummy [expr {$stripe - $sign * $pitch / 2.0}]
+        paint_box metal1 [expr {$stripe - 0.115}] [expr {$y + $width / 2.0 - 0.1}] [expr {$stripe + 0.115}] [expr {$pad + 0.115}]
+        set reach [expr {$dummy - $sign * $half}]
+        paint_box metal1 [expr {min($stripe, $reach) - 0.115}] [expr {$pad - 0.115}] [expr {max($stripe, $reach) + 0.115}] [expr {$pad + 0.115}]
+        if {$side eq "left"} {
+            set first [expr {$first + $pitch}]
+        } else {
+            set last [expr {$last - $pitch}]
+        }
+    }
+    paint_box metal1 [expr {$first - $half}] [expr {$pad - 0.115}] [expr {$last + $half}] [expr {$pad + 0.115}]
     if {$gate eq "diode"} {
         # diode: the middle stripe runs up into the gate bar
         paint_box metal1 [expr {$x - 0.115}] [expr {$y + $width / 2.0 - 0.1}] [expr {$x + 0.115}] $pad
@@ -159,7 +163,7 @@ tap_column 1.0 $bottom [expr {$bottom + 10}] tail [dict get $levels tail]
 fingers pfet_01v8_lvt 10.285 [expr {$bottom + 5}] 10 4 {tail vss tail vss tail} $levels vmid
 fingers pfet_01v8_lvt 21.945 [expr {$bottom + 0.25}] 0.5 4 {control tail} $levels drain
 tap_column 24.65 $bottom [expr {$bottom + 10}] tail [dict get $levels tail]
-set tail_well [well]
+well
 
 # replica unit: two chain units sharing the middle stripe, in a small well of its own
 set replica_x 38.7
@@ -183,16 +187,17 @@ set replica_well [well]
 # loop capacitor, bottom plate dropped onto the substrate tap bus below
 set cap_x 60.5
 set cap_y 27.6
-device cap_mim_m3_1 $cap_x $cap_y {w 15 l 15}
+device cap_mim_m3_1 $cap_x $cap_y {w 15 l 15} metal3
 paint_box metal3 [expr {$cap_x - 0.3}] [expr {19.47 - 0.25}] [expr {$cap_x + 0.3}] [expr {$cap_y - 7.5}]
 via via2 $cap_x 19.47
 attach vss 19.47 $cap_x
 set cap_top [expr {$cap_y + 8.3}]
 paint_box metal4 [expr {$cap_x - 0.3}] [expr {$cap_y + 7.0}] [expr {$cap_x + 0.3}] [expr {$cap_top + 0.3}]
 
-# current mirror from ibias, all of it W 2 L 4 fingers in one well tied to vdd
-set mirror_x 70.0
-set edges {0.5 139.5}
+# current mirror from ibias, all of it W 2 L 4 fingers in one well tied to vdd;
+# the trim pairs are spread through the input diodes, with dummies at the row ends
+set mirror_x 74.0
+set edges {0.5 147.5}
 proc pairs {first pattern} {
     set nets [concat $first vdd]
     foreach unit [split $pattern ""] {
@@ -200,24 +205,25 @@ proc pairs {first pattern} {
     }
     return $nets
 }
+set trims {vdd ibias sum trim_drain2 trim_drain1 trim_drain0}
 set y 35.7
-foreach {row order} [list \
-    tap {} \
-    [concat {vdd tail vdd tail vdd tail vdd tail} {vdd control vdd control vdd}] {vdd tail control} \
-    [pairs trim_drain0 III3IIIIIII2III] {vdd ibias sum trim_drain2 trim_drain1 trim_drain0} \
-    tap {} \
-    [pairs {} III1IIIIIIII3III] {vdd ibias sum trim_drain2 trim_drain1 trim_drain0} \
-    [pairs {} III2IIIIIII3III] {vdd ibias sum trim_drain2 trim_drain1 trim_drain0} \
-    tap {} \
-    [pairs {} [string repeat I 15]] {vdd up0} \
-    [pairs {} [string repeat I 15]] {vdd up1} \
-    tap {} \
-    [pairs {} [string repeat I 15]] {vdd up2} \
-    tap {} \
+foreach {row order dummies} [list \
+    tap {} {} \
+    {vdd tail vdd tail vdd tail vdd tail vdd control vdd control vdd} {vdd tail control} {} \
+    [concat [pairs trim_drain0 III3IIIIIII2III] vdd] $trims right \
+    tap {} {} \
+    [concat vdd [pairs {} III1IIIIIIII3III] vdd] $trims {left right} \
+    [concat vdd [pairs {} III2IIIIIII3III] vdd] $trims {left right} \
+    tap {} {} \
+    [pairs {} [string repeat I 15]] {vdd up0} {} \
+    [pairs {} [string repeat I 15]] {vdd up1} {} \
+    tap {} {} \
+    [pairs {} [string repeat I 15]] {vdd up2} {} \
+    tap {} {} \
 ] {
     if {$row eq "tap"} {
         tap_strip n {*}$edges $y vdd
-        lappend wells [list 0.2 [expr {$y - 0.325}] 139.8 [expr {$y + 0.325}]]
+        lappend wells [list [expr {[lindex $edges 0] - 0.3}] [expr {$y - 0.325}] [expr {[lindex $edges 1] + 0.3}] [expr {$y + 0.325}]]
         set y [expr {$y + 0.6}]
         continue
     }
@@ -227,10 +233,10 @@ foreach {row order} [list \
     }
     set levels [bus_levels $y $order]
     set center [expr {$y + 0.6 * [llength $order] - 0.15 + 1.0}]
-    fingers pfet_01v8 $mirror_x $center 2 4 $row $levels ibias
+    fingers pfet_01v8 $mirror_x $center 2 4 $row $levels ibias $dummies
     set y [expr {$center + 1.0 + 0.32 + 0.06 + 0.6}]
 }
-set vdd_well [well]
+well
 
 # level shifters, each an up well with MUP and MDOWN beside an output well with MOUT;
 # the MUP gates sit 0.6 apart so that their buses pass each other
@@ -251,7 +257,7 @@ foreach k {0 1 2} gate {vmid mid1 mid2} {
 }
 
 # metal3 channel, one track for each net, each as long as its buses need
-set channel 147.5
+set channel 149.5
 set order {vss vdd ibias sum trim_drain0 trim_drain1 trim_drain2 trim0 trim1 trim2 control tail vmid
     well0 well1 well2 up0 up1 up2 gate0 gate1 gate2 mid1 mid2 replica_gate drain}
 foreach net $order {

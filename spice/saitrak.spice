@@ -20,7 +20,7 @@ xchain2 n out chain_gate2 mid2 well2 vss pseudo_resistor
 
 * references
 xbuffer vdd vss vref buffer_inn vmid ibias_buffer midrail_buffer
-xfilter vmid vfilt gate0 settle vss reference_filter
+xfilter vmid vfilt gate0 settle vss well0 reference_filter
 xreplica vdd vss ibias_replica vmid trim[2] trim[1] trim[0] sense_mid1 sense_mid2 gate0 gate1 gate2
 + replica_gate well0 well1 well2 replica_bias
 xbias vdd vss iref ibias_ota ibias_buffer ibias_replica bias_tree

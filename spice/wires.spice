@@ -11,7 +11,7 @@ cx x vss 25f
 cbridge x out 2f
 cout out vss 30f
 
-* chain and replica nets; mid1 and mid2 include the route to the shifters
+* routes between the cells: chain, replica and filter nets
 cn n vss 4f
 cmid1 mid1 vss 5f
 cmid2 mid2 vss 5f
@@ -25,11 +25,11 @@ cvfilt vfilt vss 15f
 * has no n-well to substrate diode, so its p+ to n-well diode stands in: it
 * gives about 160 fF for a chain pair's well at 0.5 V, against 30 fF from
 * Magic's 0.12 fF/um2, and so errs on the heavy side.
-* chain pair: four 2.25/11.25 units in a row, 50 um x 5 um
-xwell1 vss well1 sky130_fd_pr__diode_pd2nw_05v5 area=250 perim=110
-xwell2 vss well2 sky130_fd_pr__diode_pd2nw_05v5 area=250 perim=110
-* replica unit: two units, 26 um x 5 um
-xwell0 vss well0 sky130_fd_pr__diode_pd2nw_05v5 area=130 perim=62
-* reference filter: eight 0.42/20 devices, 165 um x 1.3 um, well on vmid
-xwellf vss vmid sky130_fd_pr__diode_pd2nw_05v5 area=215 perim=333
+* The chain pairs' wells (four 2.25/11.25 units in a row, 50 um x 5 um,
+* estimated at 250 um2 and 110 um) and the replica unit's (26 um x 5 um,
+* 130 um2 and 62 um) are drawn, and their extraction takes the place of the
+* estimate.
+* reference filter: eight 0.42/20 devices, 165 um x 1.3 um, well on the
+* replica's shifter copy of vmid
+xwellf vss well0 sky130_fd_pr__diode_pd2nw_05v5 area=215 perim=333
 .ends wires

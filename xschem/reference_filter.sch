@@ -8,9 +8,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF[7:0] L=20 W=0.42 nf=1 mul
 C {lab_pin.sym} 20 -180 0 1 {name=p1 sig_type=std_logic lab=vmid,filter[6:0]}
 C {lab_pin.sym} 20 -120 0 1 {name=p2 sig_type=std_logic lab=filter[6:0],vfilt}
 C {lab_pin.sym} -20 -150 0 0 {name=p3 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 20 -150 0 1 {name=p4 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 20 -150 0 1 {name=p4 sig_type=std_logic lab=well}
 T {eight in series, about 25 gohm at tt} 100 -170 0 0 0.2 0.2 {}
-T {gate0 bias gives replica density} 100 -140 0 0 0.2 0.2 {}
+T {gate0 bias and a well on the replica's shifter copy of vmid give replica density} 100 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=p5 sig_type=std_logic lab=vfilt}
 C {lab_pin.sym} 0 30 0 1 {name=p6 sig_type=std_logic lab=vss}
@@ -27,3 +27,4 @@ C {iopin.sym} -240 -30 0 0 {name=p12 lab=vfilt}
 C {ipin.sym} -240 0 0 0 {name=p13 lab=gate}
 C {ipin.sym} -240 30 0 0 {name=p14 lab=settle}
 C {iopin.sym} -240 60 0 0 {name=p15 lab=vss}
+C {ipin.sym} -240 90 0 0 {name=p16 lab=well}

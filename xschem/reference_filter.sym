@@ -21,5 +21,7 @@ B 5 -22.5 -62.5 -17.5 -57.5 {name=settle dir=in}
 L 7 -20 -60 -20 -40 {}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
 L 7 0 40 0 60 {}
+B 5 17.5 -62.5 22.5 -57.5 {name=well dir=in}
+L 7 20 -60 20 -40 {}
 T {@symname} -50 -6 0 0 0.2 0.2 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}

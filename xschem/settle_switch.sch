@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {settle high closes x to out, so the ota holds both at vfilt plus its own offset and c2 is empty} -240 -460 0 0 0.3 0.3 {}
-T {the switch opens about 4 to 10 us after settle falls, once the filter short is off and its charge has settled} -240 -430 0 0 0.3 0.3 {}
+T {the switch opens about 4 to 8 us after settle falls, once the filter short is off and its charge has settled} -240 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MD[7:0] L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=p1 lab=vdd,pull[6:0]}
 C {lab_pin.sym} 20 -270 0 1 {name=p2 lab=pull[6:0],late}
@@ -38,19 +38,19 @@ C {lab_pin.sym} 420 -30 0 1 {name=p19 lab=x}
 C {lab_pin.sym} 420 30 0 1 {name=p20 lab=out}
 C {lab_pin.sym} 380 0 0 0 {name=p21 lab=hold}
 C {lab_pin.sym} 420 0 0 1 {name=p22 lab=vss}
-T {x to out: minimum size, least charge into x; about 2 kohm on} 460 -10 0 0 0.2 0.2 {}
+T {x to out: minimum size, least charge into x; 3 to 11 kohm on} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MRL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=p28 lab=out}
 C {lab_pin.sym} 820 -270 0 1 {name=p29 lab=load}
 C {lab_pin.sym} 780 -300 0 0 {name=p30 lab=hold}
 C {lab_pin.sym} 820 -300 0 1 {name=p31 lab=vss}
 T {adds a load to out while the ota runs at unity feedback} 860 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MCL[15:0] L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MCL[23:0] L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 1 {name=p32 lab=vdd}
 C {lab_pin.sym} 820 -120 0 1 {name=p33 lab=vdd}
 C {lab_pin.sym} 780 -150 0 0 {name=p34 lab=load}
 C {lab_pin.sym} 820 -150 0 1 {name=p35 lab=vdd}
-T {gate capacitors, about 9 to 11 pF: with c1 on out the unity loop crosses near 200 kHz, below the ota's mirror poles} 860 -160 0 0 0.2 0.2 {}
+T {gate capacitors, 13 to 18 pF: with c1 on out the unity loop crosses near 160 kHz, below the ota mirror poles} 860 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -380 0 0 {name=p23 lab=x}
 C {iopin.sym} -240 -350 0 0 {name=p24 lab=out}
 C {ipin.sym} -240 -320 0 0 {name=p25 lab=settle}
