@@ -133,16 +133,17 @@ was then run on the first-cut channel.
        10 mV of the operating point and a tone gain of 39 to 41 dB.
      - startup bench (settle_ms): it showed the channel locked at its floor
        at ss_cold and ss_hot before settle_switch, and 5.99 to 6.99 ms at
-       every corner after it
+       every corner after it in the first channel
    * - 13
      - The replica loop, which sets the chain's gates, had no stability
        check. The predicted margin of a few degrees did not appear: the
        loop's dominant pole is the replica drain, and it crossed at 1 to
        2 kHz with 71 to 82 deg.
      - moderate
-     - A command bench breaks the loop at the gate of its sense device in a
-       copy of the signed-off netlist and measures it by double injection,
-       with the channel's loads on gate0, gate1 and gate2.
+     - A command bench broke the loop at the gate of its sense device in a
+       copy of the signed-off netlist and measured it by double injection,
+       with the channel's loads on gate0, gate1 and gate2. It is now broken
+       inside the whole channel (R6).
      - replica_loop bench: pm_replica, pm_replica_code0 and pm_replica_code7
        (88.5 to 92.2 deg at every corner, after the loop was slowed below the
        band for noise)
