@@ -68,8 +68,13 @@ Wells against the estimate
 The design estimate of each n-well's junction comes from the kit's p+ to n-well
 diode (the kit has none from n-well to substrate) with the area and perimeter
 in spice/wires.spice, at 0.59 V and 27 C. Magic's sky130 deck extracts
-0.12 fF/um2 of area and no perimeter term. The estimate stays the design value:
-the channel was shown to meet every row with it before the cells were drawn.
+0.12 fF/um2 of area and no perimeter term. The estimate stays the design value.
+With every cell as schematic and all four well estimates in place (a copy of
+the final netlists with the drawn wells' estimates put back, `signoff sim
+--schematic` at the five corners), the gain is 39.92 to 40.23 dB, f_lp 26.3 kHz
+or more, THD at most 0.87 %, start-up 1.99 to 4.84 ms and the midpoint return
+ratio at most 0.40, so every row that R2 of the review named holds with the
+heavier estimate too.
 
 .. list-table::
    :header-rows: 1
