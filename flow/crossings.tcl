@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow pool.tcl]
 cd $root
 
 set config flow/crossings.toml
@@ -30,7 +31,6 @@ foreach bench $benches {
     }
 }
 
-set running 0
 set labels {}
 set figures [dict create]
 set rows [dict create]
@@ -79,58 +79,23 @@ proc record {bench corner output status} {
     }
 }
 
-proc finish {pipe bench corner} {
-    global running buffer
-    fconfigure $pipe -blocking 1
-    append buffer($pipe) [read $pipe]
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status 2
-            append buffer($pipe) \n$message
-        }
-    }
+proc report {run output status} {
+    lassign $run bench corner
     puts "== $bench $corner"
-    foreach line [split $buffer($pipe) \n] {
+    foreach line [split $output \n] {
         if {[string trim $line] ne ""} {
             puts "   $line"
         }
     }
-    record $bench $corner $buffer($pipe) $status
-    unset buffer($pipe)
-    incr running -1
-    set ::done 1
+    record $bench $corner $output $status
 }
 
-proc start {bench corner} {
-    global config folder running buffer
-    set out [file join $folder ${bench}_$corner]
-    set pipe [open [list | signoff sim -j 1 $config $bench --corner $corner --out $out 2>@1] r]
-    fconfigure $pipe -blocking 0
-    set buffer($pipe) ""
-    fileevent $pipe readable [list apply {{pipe bench corner} {
-        if {[eof $pipe]} {
-            fileevent $pipe readable {}
-            finish $pipe $bench $corner
-        } else {
-            append ::buffer($pipe) [read $pipe]
-        }
-    }} $pipe $bench $corner]
-    incr running
-}
-
+set jobs {}
 foreach run $queue {
-    while {$running >= $slots} {
-        vwait done
-    }
-    start {*}$run
+    lassign $run bench corner
+    lappend jobs $run [list signoff sim -j 1 $config $bench --corner $corner --out [file join $folder ${bench}_$corner]]
 }
-while {$running > 0} {
-    vwait done
-}
+pool::run $jobs $slots report
 
 # figures by corner, then the row verdicts and the runs that failed
 set widths [list [string length figure]]

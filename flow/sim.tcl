@@ -1,18 +1,12 @@
 # runs each bench once at one corner, four at a time, and prints what each printed
+source [file join [file dirname [info script]] pool.tcl]
 lassign $argv config corner
 set benches [lrange $argv 2 end]
-set slots 4
-set running {}
 set failed {}
 
-proc finish {channel bench} {
-    global running failed
-    fconfigure $channel -blocking 1
-    set output [read $channel]
-    if {[info exists ::buffer($bench)]} {
-        set output $::buffer($bench)$output
-    }
-    if {[catch {close $channel}]} {
+proc report {bench output status} {
+    global failed
+    if {$status != 0} {
         lappend failed $bench
     }
     puts "== $bench"
@@ -21,29 +15,14 @@ proc finish {channel bench} {
             puts "   $line"
         }
     }
-    set running [lsearch -all -inline -not -exact $running $bench]
 }
 
+set jobs {}
 foreach bench $benches {
-    while {[llength $running] >= $slots} {
-        vwait done
-    }
-    set channel [open "|signoff sim $config $bench --corner $corner 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list apply {{channel bench} {
-        if {[eof $channel]} {
-            fileevent $channel readable {}
-            finish $channel $bench
-            set ::done 1
-        } else {
-            append ::buffer($bench) [read $channel]
-        }
-    }} $channel $bench]
-    lappend running $bench
+    lappend jobs $bench [list signoff sim $config $bench --corner $corner]
 }
-while {[llength $running] > 0} {
-    vwait done
-}
+pool::run $jobs 4 report
+
 if {[llength $failed]} {
     puts "failed: [join $failed {, }]"
     exit 1

@@ -6,7 +6,7 @@ xcore vdd vss in out vref iref trim[2] trim[1] trim[0] settle out vmid vmid gate
 + gate0 gate0 mid1 mid2 mid1 mid2 saitrak_core
 .ends saitrak
 
-* the loop breaks are ports here so that the loop, replica loop and
+* the loop breaks are ports here so that the loop, replica loop, midpoint and
 * fixed-gate benches can open them; saitrak joins each pair
 .subckt saitrak_core vdd vss in out vref iref trim[2] trim[1] trim[0] settle
 + ota_out vmid buffer_inn gate1 gate2 chain_gate1 chain_gate2
