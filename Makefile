@@ -7,8 +7,10 @@ DRAWN := ota pseudo_resistor replica_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+PLOT_PYTHON := build/venv/bin/python
 
-.PHONY: all netlist layout plots schematics sim crossings test clean
+.PHONY: all netlist layout plots schematics sim crossings characteristics thd artifact test clean
 
 all: netlist sim
 
@@ -28,11 +30,16 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
-# small pictures of the drawn cells for the documents; they are committed
-plots: $(DRAWN:%=doc/layout_%.png)
+# small pictures for the documents; they are committed
+plots: $(DRAWN:%=doc/layout_%.png) doc/thd_amplitude.png
 
 doc/layout_%.png: build/layout/%.gds flow/plot_layout.py
 	klayout -zz -r flow/plot_layout.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=600
+
+# plotting runs outside CI, in its own environment with matplotlib from PyPI
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
 
 # rewrites the schematics that a script types out
 schematics:
@@ -41,11 +48,31 @@ schematics:
 	done
 
 sim: netlist
-	tclsh flow/sim.tcl signoff/saitrak.toml tt $(BENCHES)
+	tclsh flow/sim.tcl signoff/saitrak.toml $(CORNER) $(BENCHES)
+
+# the datasheet's tables, typed out from the last signoff run of the channel
+# (make test or signoff run signoff/saitrak.toml first)
+characteristics:
+	@mkdir -p build/records
+	tclsh flow/supply_split.tcl build/signoff/saitrak/spec/supply build/records/supply_split > build/records/supply_split.txt
+	tclsh flow/characteristics.tcl build/signoff/saitrak/spec build/records/supply_split.txt doc/characteristics.rst
 
 # block benches and channel benches at the crossings of the specification's ranges, outside sign-off
 crossings: netlist layout
 	tclsh flow/crossings.tcl
+
+# distortion sweeps and artifact recovery on the extracted core, outside sign-off
+thd: netlist layout
+	tclsh flow/records.tcl thd
+
+artifact: netlist layout
+	tclsh flow/records.tcl artifact
+
+build/records/thd.txt:
+	$(MAKE) thd
+
+doc/thd_amplitude.png: build/records/thd.txt flow/plot_thd.py | $(PLOT_PYTHON)
+	$(PLOT_PYTHON) flow/plot_thd.py $< $@
 
 test: netlist layout
 	tclsh tests/run.tcl | tee build/tests.log

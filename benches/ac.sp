@@ -11,10 +11,12 @@ let tail_vsd_v = v(vdd) - v(xdut.xcore.xota.tail)
 let gate1_v = v(xdut.gate1)
 let x_v = v(xdut.xcore.x)
 let out_v = v(out)
+let iref_v = v(iref)
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "gate1_v = $&gate1_v"
 echo "x_v = $&x_v"
 echo "out_v = $&out_v"
+echo "iref_v = $&iref_v"
 
 ac dec 50 10m 10meg
 meas ac gain_1k_db find vdb(out) at=1k

@@ -1,0 +1,253 @@
+Saitrak neural amplifier channel
+================================
+
+Saitrak is one channel of a neural spike recorder on SKY130 (sky130A). It
+amplifies the signal of an electrode by 40 dB between a high-pass corner of
+250 Hz and a low-pass corner above 8 kHz, and holds both over 0 to 70 C and a
+1.62 to 1.98 V supply. A recording chip places one channel per electrode and
+feeds every channel from its own current and voltage references.
+
+The channel is a single-ended capacitive-feedback amplifier. The input
+capacitor C1 (100 MIM units, 20 pF) couples the electrode to the inverting
+input x of a current-mirror OTA, and the feedback capacitor C2 (one unit,
+206 fF) sets the midband gain. A chain of two pseudo-resistor pairs across C2
+sets the high-pass corner. Each pair's gate is held one replica Vsg below the
+pair's own midpoint by a level shifter, so the chain's conductance follows a
+set current I_F as Abulk I_F / 4 U_T instead of a threshold voltage. I_F is
+scaled down from the iref pin and trimmed by a 3-bit static code.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 gate1 | mid1             gate2 | mid2
+           +--[pseudo_resistor]-- n --[pseudo_resistor]--+
+           |        well1                    well2       |
+           +---------------- C2 206 fF ------------------+
+           |                                             |
+    in --- C1 20 pF ----- x ---(-)                       |
+                               ota ----------------------+--- out
+    vref --> midrail_buffer -- vmid -- reference_filter -- vfilt --(+)
+    iref --> bias_tree --> ota, midrail_buffer, replica_bias
+    vmid, mid1, mid2, trim[2:0] --> replica_bias --> gate0, gate1, gate2,
+                                                    well0, well1, well2
+    settle --> reference_filter: vfilt to vmid
+    settle --> settle_switch: x to out, released after the filter short
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - input_network
+     - C1 and C2, cap_mim_m3_1 units of 10 um x 10 um
+   * - ota
+     - current-mirror OTA with cascodes, pfet_01v8 input pair of
+       1000 um x 1 um a side in weak inversion, lvt output mirror
+   * - pseudo_resistor
+     - one chain pair: four pfet_01v8_lvt units of 2.25 um x 11.25 um in
+       series in one n-well, with a 3 um MIM from the midpoint to vss
+   * - replica_bias
+     - the replica unit held in saturation by its own loop, the trim
+       sources and three level shifters that set gate0, gate1 and gate2 and
+       drive the wells
+   * - reference_filter
+     - a pseudo-resistor on gate0 and 11 MIM units that keep the buffer's
+       noise out of vfilt, with a short to vmid during settle
+   * - midrail_buffer
+     - Miller two-stage amplifier that copies vref to vmid
+   * - bias_tree
+     - mirrors of the iref pin to the OTA, the buffer and the replica
+   * - settle_switch
+     - ties x to out while settle is high, and releases it after the
+       filter short
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - in
+     - analog input
+     - electrode, AC coupled through C1. It must not be left open, because
+       the OTA's loops rely on C1 reaching a source of low impedance near
+       200 kHz.
+   * - out
+     - analog output
+     - amplified signal around vref, for a load of up to 2 pF
+   * - vref
+     - analog input
+     - 0.50 V reference for the mid-rail buffer, a gate input
+   * - iref
+     - bias
+     - 0.5 uA drawn from the pin into the chip's reference. The pin is a
+       pfet diode to vdd, so the reference must keep working with the pin as
+       low as iref_v at ss_cold (Voltages at the operating point, under
+       Electrical characteristics).
+   * - trim[2:0]
+     - static digital input
+     - high-pass trim, code 4 nominal (see Trim)
+   * - settle
+     - static digital input
+     - high resets the amplifier (see Settle and start-up)
+
+The digital inputs swing between vss and vdd. The benches drive them through
+1 kOhm with 1 us edges.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - vref
+     - 0.50 V
+   * - iref
+     - 0.5 uA
+   * - Load on out
+     - 2 pF
+   * - Source at in
+     - the benches drive in through 1 kOhm
+   * - Trim code
+     - 4, or the code chosen by trim
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one run of
+`signoff run signoff/saitrak.toml`, with the ota, pseudo_resistor and
+replica_bias simulated from their layout extracted by Magic (capacitance
+only) and the other cells from their schematics with estimated wire and well
+loads, at trim code 4 with a 2 pF load. The sign-off table words these runs
+as "on the schematic", since part of the netlist is schematic; they are
+marked extracted here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C), ss_hot (ss, 1.62 V, 70 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff,
+1.98 V, 70 C), with the resistors and capacitors at their high values at ss
+and low at ff. The mismatch runs are 20 fixed-seed samples at tt. The tables
+are typed out from that run's values by `make characteristics`.
+
+.. include:: characteristics.rst
+
+High-pass corner against temperature
+------------------------------------
+
+The corner is set by a current and not by a threshold voltage. The same
+channel with the chain gates on one fixed voltage, chosen for 250 Hz at tt and
+27 C, moves by decades over process and temperature, while the replica-biased
+corner stays within the limits. The tables under Electrical characteristics
+(Against temperature) give both corners at 0, 27 and 70 C from the sign-off
+run (fixedgate bench, extracted core). The fixed-gate corner is recorded,
+not gated.
+
+Noise
+-----
+
+The input-referred noise over 200 Hz to 10 kHz is a row under Electrical
+characteristics, with the noise efficiency factor of the whole channel and of
+the OTA alone beside it. The OTA's input pair makes most of it. The reference
+filter keeps the mid-rail buffer's noise out of the band.
+
+Linearity
+---------
+
+The chain across C2 makes most of the distortion, and it grows quickly above
+the 2 mVpp of the THD row. The distortion records give THD against input
+amplitude (0.5 to 5 mVpp) and against frequency (100 Hz to 5 kHz) at tt and
+ss_cold, with the 1 % crossing in amplitude (`make thd`, extracted core).
+
+.. image:: thd_amplitude.png
+
+Trim
+----
+
+I_F, and with it the chain's conductance, is I_F0 (0.6 + 0.1 b0 + 0.2 b1 +
+0.4 b2), so code 4 gives I_F0 and codes 0 to 7 span 0.6 to 1.3 I_F0 in steps
+of 0.1. The high-pass corner follows I_F in proportion. The chip measures the
+corner once, for example with a test tone, and sets the code that brings it
+nearest 250 Hz. The trim switches act on the nanoamp side of the scaling, so
+no switch touches a picoamp node. The corner after trim is a stretch row under
+Electrical characteristics (trim bench).
+
+Settle and start-up
+-------------------
+
+settle is the channel's reset. While it is high, settle_switch ties x to out
+and the OTA runs at unity feedback, which empties C2 and holds x and out at
+vfilt plus the OTA's own offset, and the reference filter's short holds vfilt
+on vmid. The chain gates are not disturbed, and the replica loop keeps running.
+When settle falls, the filter short opens first and the x to out switch a few
+microseconds later, so out starts from its operating point.
+
+The chip must provide:
+
+* settle high for 1 ms once vdd is in range after power-up. Without it the
+  chain's current limit of about I_F charges C1 so slowly that the channel
+  does not start within a second (see the artifact record).
+* settle high for 1 ms from the start of every stimulation artifact. out is
+  back within 10 mV of its operating point when settle falls (the release rows
+  under Electrical characteristics). Without it a large input step blinds the
+  channel for tens of milliseconds.
+
+The artifact records give the recovery from a 50 mV step with and without a
+1 ms settle pulse, from a -1 V step, and the power-up without a settle pulse,
+at tt and ss_cold (`make artifact`, extracted core).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - ota
+     - 20,249 um2
+     - drawn
+   * - pseudo_resistor, two instances
+     - 646 um2
+     - drawn
+   * - replica_bias
+     - 15,516 um2
+     - drawn
+   * - input_network (C1 and C2)
+     - 14,544 um2
+     - estimate
+   * - reference_filter
+     - 11,612 um2
+     - estimate
+   * - settle_switch
+     - 3,820 um2
+     - estimate
+   * - midrail_buffer
+     - 5,021 um2
+     - estimate
+   * - bias_tree
+     - 3,101 um2
+     - estimate
+   * - Channel
+     - about 74,500 um2 (0.075 mm2)
+     -
+
+The drawn areas are the bounding boxes of the cells that `make layout` writes.
+The estimates for the cells that are not drawn add each device's footprint
+from its schematic (a MIM unit as W + 2 um by L + 2 um, a transistor or
+resistor as W + 1.5 um by L + 1.5 um) and leave out routing.
+
+.. image:: layout_ota.png
+.. image:: layout_pseudo_resistor.png
+.. image:: layout_replica_bias.png

@@ -89,10 +89,12 @@ The channel has no clocked logic: trim and settle are static pins, so there is n
 The tools are xschem, ngspice, Magic, netgen, KLayout, Tcl and `signoff`, the project's sign-off command, which must be on PATH. The kit is found through PDK_ROOT (default /opt/pdk).
 
 ```
-make sim        # netlists the leaf cells and runs every bench once at tt
+make sim        # netlists the leaf cells and runs every bench once at tt (CORNER=ss_cold for another)
 make layout     # draws the core cells into build/layout/
 make test       # the project's own tests, then signoff run on every configuration
 make crossings  # block and channel benches at the crossings, outside sign-off
+make thd        # THD against amplitude and frequency at tt and ss_cold, outside sign-off
+make characteristics  # the datasheet's tables from the last signoff run of the channel
 make plots      # the layout pictures in doc/
 ```
 
