@@ -4,21 +4,14 @@
 # (build/signoff/saitrak/spec), which holds values.csv, table.md and the runs,
 # and SPLIT is what flow/supply_split.tcl printed for the same run.
 
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
 namespace eval characteristics {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
 }
 
-proc characteristics::slurp {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # row label against its limit and unit, from the sign-off table
 proc characteristics::read_limits {text} {
@@ -160,10 +153,10 @@ proc characteristics::merge {rows} {
 
 proc characteristics::write {spec split output} {
     variable corners
-    set limits [read_limits [slurp [file join $spec table.md]]]
-    set labels [dict merge [read_labels [slurp signoff/saitrak.limits.toml]] [read_labels [slurp signoff/saitrak.toml]]]
-    set values [read_values [slurp [file join $spec values.csv]]]
-    set currents [read_split [slurp $split]]
+    set limits [read_limits [measure::read_text [file join $spec table.md]]]
+    set labels [dict merge [read_labels [measure::read_text signoff/saitrak.limits.toml]] [read_labels [measure::read_text signoff/saitrak.toml]]]
+    set values [read_values [measure::read_text [file join $spec values.csv]]]
+    set currents [read_split [measure::read_text $split]]
 
     set single {}
     set sampled {}
@@ -253,7 +246,7 @@ proc characteristics::write {spec split output} {
     foreach name {iref_v out_v x_v tail_vsd_v} {
         set line [list $name]
         foreach corner $corners {
-            set log [slurp [file join $spec ac $corner run.log]]
+            set log [measure::read_text [file join $spec ac $corner run.log]]
             if {![regexp -line "^$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
                 error "no $name in the ac run at $corner"
             }

@@ -4,6 +4,8 @@
 # every block of saitrak_core and run again, so the figures are those of the
 # same netlist, corner and temperature as the supply row.
 
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
 lassign $argv runs out
 if {$runs eq "" || $out eq ""} {
     puts stderr "usage: supply_split.tcl SUPPLY_RUNS OUTDIR"
@@ -53,18 +55,14 @@ foreach folder [lsort [glob -type d -directory $runs *]] {
     set work [file join $out $corner]
     file mkdir $work
     file copy -force [file join $folder cells.spice] $work
-    set handle [open [file join $folder run.sp]]
-    set deck [read $handle]
-    close $handle
+    set deck [measure::read_text [file join $folder run.sp]]
     set handle [open [file join $work run.sp] w]
     puts $handle [metered $deck]
     close $handle
     if {[catch {exec ngspice -b [file join $work run.sp] > [file join $work run.log] 2>@1}]} {
         # ngspice exits non-zero on warnings too, so the figures decide
     }
-    set handle [open [file join $work run.log]]
-    set log [read $handle]
-    close $handle
+    set log [measure::read_text [file join $work run.log]]
     set row [list $corner]
     foreach name [concat $blocks total] {
         if {![regexp -line "^i_$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {

@@ -13,7 +13,7 @@ check merge_equal_lines {characteristics::merge {{ss_cold 1 2} {ss_hot 1 2} {tt 
 
 proc case {name} {
     global here
-    characteristics::slurp [file join $here cases $name]
+    measure::read_text [file join $here cases $name]
 }
 check values_read {dict get [characteristics::read_values [case characteristics_values.csv]] gain_1k ss_cold} 39.8
 check values_garbled {characteristics::read_values [case characteristics_values_garbled.csv]} error
