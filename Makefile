@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PLOT_PYTHON := build/venv/bin/python
 
-.PHONY: all netlist layout plots schematics sim crossings characteristics thd artifact test clean
+.PHONY: all netlist layout plots schematics sim crossings characteristics thd artifact model records-model test clean
 
 all: netlist sim
 
@@ -30,8 +30,8 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
-# small pictures for the documents; they are committed
-plots: $(DRAWN:%=doc/layout_%.png) doc/thd_amplitude.png
+# small pictures of the drawn cells for the documents; they are committed
+plots: $(DRAWN:%=doc/layout_%.png) doc/thd_amplitude.png doc/response.png doc/corner_temperature.png doc/noise_density.png
 
 doc/layout_%.png: build/layout/%.gds flow/plot_layout.py
 	klayout -zz -r flow/plot_layout.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=600
@@ -74,8 +74,36 @@ build/records/thd.txt:
 doc/thd_amplitude.png: build/records/thd.txt flow/plot_thd.py | $(PLOT_PYTHON)
 	$(PLOT_PYTHON) flow/plot_thd.py $< $@
 
-test: netlist layout
-	tclsh tests/run.tcl | tee build/tests.log
+# response and corner against temperature, from signoff sim runs on the extracted core
+build/plots/response.txt: flow/plots.tcl flow/plots.toml benches/plots/response.sp benches/fixture.spice spice/saitrak.spice $(NETLISTS) $(LAYOUTS)
+	tclsh flow/plots.tcl response
+
+build/plots/corner_temperature.txt: flow/plots.tcl flow/plots.toml benches/fixedgate.sp benches/fixture.spice spice/saitrak.spice $(NETLISTS) $(LAYOUTS)
+	tclsh flow/plots.tcl corner_temperature
+
+doc/response.png doc/corner_temperature.png: doc/%.png: build/plots/%.txt flow/plot_curves.py | $(PLOT_PYTHON)
+	$(PLOT_PYTHON) flow/plot_curves.py $* $< $@
+
+# the real-number model and its self-checking testbench
+model: build/model/saitrak_tb
+
+build/model/saitrak_tb: model/saitrak.sv model/saitrak_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -j 2 -Wall --top-module saitrak_tb --Mdir build/model -o saitrak_tb $^ > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }
+
+# long model noise spectrum and the trim table over temperature, outside CI
+records-model: model netlist layout
+	tclsh flow/model_records.tcl
+
+build/model_records/noise_density.txt:
+	$(MAKE) records-model
+
+doc/noise_density.png: build/model_records/noise_density.txt flow/plot_noise.py | $(PLOT_PYTHON)
+	$(PLOT_PYTHON) flow/plot_noise.py $< $@
+
+test: netlist layout model
+	@mkdir -p build
+	tclsh tests/run.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending (signoff/pending):"
 	@sed 's/^/  /' signoff/pending

@@ -7,8 +7,9 @@ A disturbance at the input that drives out to a rail opens the channel's loop
 and leaves x away from its operating point, and only the pseudo-resistor chain
 across C2 brings it back. Settle does it at once. While settle is high, x is
 tied to out and the reference filter is shorted, and when it falls the filter's
-short opens first and out starts from its operating point (doc/chain.rst).
-These records show what each path takes on the transistors. They gate nothing.
+short opens first and out starts from its operating point (Chain wells and
+settle). These records show what each path takes on the transistors. They gate
+nothing.
 
 Every figure was simulated by `make artifact` (flow/records.tcl, `signoff sim`
 on flow/records.toml with the decks in benches/records/), with the ota,
@@ -24,7 +25,8 @@ The worst corner is the one where out takes longest to come back from a 50 mV
 step without settle, because that recovery rests on the chain alone. The five
 corners give 31.4 ms (tt), 40.2 ms (ss_cold), 35.7 ms (ss_hot), 27.7 ms
 (ff_cold), 26.7 ms (ff_hot), so every case was run at tt and at ss_cold. The
-other corners ran only that step.
+other corners ran only that step. In the first channel ss_cold took longest,
+38 ms.
 
 Settle timing
 -------------
@@ -40,9 +42,9 @@ starting at the step. With a 1 ms pulse from a 50 mV step, out was back within
 through the release. After a -1 V step with the same pulse, out was back within
 10 mV 8.98 us (tt) and 11.9 us (ss_cold) after the step and stayed there
 through the release. Without settle a 50 mV step keeps out outside the band for
-the times given above. Not run: a pulse shorter than 1 ms or later than the
-step, a disturbance that returns while settle is high, and the -1 V step
-without settle.
+the times given above. Not run: a step of the other sign, a pulse shorter than
+1 ms or later than the step, a disturbance that returns while settle is high,
+and the -1 V step without settle.
 
 Step while running
 ------------------
@@ -113,14 +115,15 @@ Power-up
 --------
 
 The supply ramps to its corner voltage in 10 us with settle held low and no
-input (benches/records/powerup.sp). The run lasts 3 s with a largest step of 1
-ms. The same deck at tt over 0.2 s with a largest step of 20 us gave out within
-0.0028 mV of the long run at 10, 100 and 200 ms. The start is the time after
-the ramp from which out stays within 10 mV of its operating point. The start
-with the 1 ms pulse is the sign-off startup bench (benches/startup.sp, measured
-from the end of the ramp to the first one-period window of a 1 kHz tone after
-which out's mean and the tone's gain stay within their limits), run under the
-same configuration.
+input (benches/records/powerup.sp). The design review of the first channel
+(finding R4) found out at 0.17 V after 1 s at tt, creeping up by about 50 mV/s.
+The run lasts 3 s with a largest step of 1 ms. The same deck at tt over 0.2 s
+with a largest step of 20 us gave out within 0.003 mV of the long run at 10,
+100 and 200 ms. The start is the time after the ramp from which out stays
+within 10 mV of its operating point. The start with the 1 ms pulse is the
+sign-off startup bench (benches/startup.sp, measured from the end of the ramp
+to the first one-period window of a 1 kHz tone after which out's mean and the
+tone's gain stay within their limits), run under the same configuration.
 
 .. list-table::
    :header-rows: 1

@@ -34,16 +34,17 @@ potential behind by a quarter or three quarters of the output swing, which
 modulates their threshold and adds distortion. The follower itself (node up in
 replica_bias) was tried first: it lies 0.2 to 0.5 V above the midpoint, and the
 extra body bias left the replica out of saturation (its drain at 7 mV at tt) and
-the corner at 11 to 51 Hz (scratch runs, see the failure notes).
+the corner at 11 to 51 Hz (scratch runs, see Design failures).
 
-The change costs some distortion. THD at 1 kHz with 2 mVpp in is 0.64 % at tt
-and 0.77 % at ss_cold (signoff run, extracted core), against 0.49 % and 0.60 %
-in the first channel, whose wells carried no junction.
+The change costs some distortion. The first channel, whose wells carried no
+junction, gave THD of 0.49 % at tt and 0.60 % at ss_cold at 1 kHz with 2 mVpp
+in. This channel's THD at every corner is in the datasheet, section Electrical
+characteristics.
 
 The well junctions are estimated in spice/wires.spice from the kit's p+ to
 n-well diode, since the kit has no n-well to substrate diode. Once a cell is
 drawn its own extraction replaces the estimate. The estimates and the extracted
-values are compared in the layout notes.
+values are compared in Layout of the core.
 
 Settle sequence
 ---------------

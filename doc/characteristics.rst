@@ -225,6 +225,120 @@ High-pass corner with the replica-biased gate, same runs, in Hz (no limit).
      - 272.1
      - 252.4
 
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+hp_error_pct is the row "High-pass corner of the model against the transistors"
+(at most 10 %), the difference of the two high-pass corners over the
+transistors' one. The model's figures come from its
+testbench on parameters from block runs, and the transistors' from the
+channel's ac, both on the extracted core. The model's noise is input-referred
+over 200 Hz to 10 kHz, and the transistors' is the noise row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Model f_hp (Hz)
+     - Transistors f_hp (Hz)
+     - hp_error_pct
+     - Model gain (dB)
+     - Transistors gain (dB)
+     - Model f_lp (kHz)
+     - Transistors f_lp (kHz)
+     - Model noise (uVrms)
+   * - tt
+     - 0
+     - 260.4
+     - 257.6
+     - 1.098
+     - 40.09
+     - 40.1
+     - 25.52
+     - 26.11
+     - 4.043
+   * - tt
+     - 27
+     - 249.5
+     - 246.8
+     - 1.116
+     - 40.08
+     - 40.07
+     - 25.46
+     - 26.27
+     - 4.192
+   * - tt
+     - 70
+     - 228.7
+     - 226.8
+     - 0.8355
+     - 40.07
+     - 40.05
+     - 25.05
+     - 25.93
+     - 4.467
+   * - ss_cold, ss_hot
+     - 0
+     - 228.5
+     - 225.9
+     - 1.144
+     - 40.17
+     - 40.18
+     - 25.04
+     - 25.83
+     - 3.885
+   * - ss_cold, ss_hot
+     - 27
+     - 218.8
+     - 216.3
+     - 1.185
+     - 40.16
+     - 40.15
+     - 25
+     - 25.96
+     - 4.028
+   * - ss_cold, ss_hot
+     - 70
+     - 200.7
+     - 198.8
+     - 0.9703
+     - 40.14
+     - 40.13
+     - 24.5
+     - 25.52
+     - 4.294
+   * - ff_cold, ff_hot
+     - 0
+     - 299
+     - 296
+     - 1.025
+     - 39.98
+     - 39.99
+     - 25.86
+     - 26.21
+     - 4.257
+   * - ff_cold, ff_hot
+     - 27
+     - 286.4
+     - 283.6
+     - 1.01
+     - 39.98
+     - 39.96
+     - 25.83
+     - 26.44
+     - 4.412
+   * - ff_cold, ff_hot
+     - 70
+     - 262.4
+     - 260.7
+     - 0.6693
+     - 39.97
+     - 39.95
+     - 25.46
+     - 26.19
+     - 4.697
+
 Voltages at the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -142,16 +142,32 @@ are typed out from that run's values by `make characteristics`.
 
 .. include:: characteristics.rst
 
+Frequency response
+~~~~~~~~~~~~~~~~~~
+
+Gain against frequency at the five corners, from `make plots` (flow/plots.tcl,
+`signoff sim` of benches/plots/response.sp on flow/plots.toml, extracted
+core, trim code 4, 2 pF load).
+
+.. image:: response.png
+   :width: 600
+
 High-pass corner against temperature
 ------------------------------------
 
 The corner is set by a current and not by a threshold voltage. The same
 channel with the chain gates on one fixed voltage, chosen for 250 Hz at tt and
-27 C, moves by decades over process and temperature, while the replica-biased
-corner stays within the limits. The tables under Electrical characteristics
-(Against temperature) give both corners at 0, 27 and 70 C from the sign-off
-run (fixedgate bench, extracted core). The fixed-gate corner is recorded,
-not gated.
+27 C, moves by more than three decades over process and temperature, while
+the replica-biased corner stays within the limits. The plot gives both from 0
+to 70 C in 10 C steps at tt (1.8 V), ss (1.62 V, resistors and capacitors
+high) and ff (1.98 V, low), taken at the 37 dB crossing of the fixedgate bench
+(`make plots`, flow/plots.tcl, `signoff sim` on flow/plots.toml, extracted
+core). The table under Electrical characteristics (Against temperature) gives
+the same bench's figures at 0, 27 and 70 C from the sign-off run. The
+fixed-gate corner is recorded, not gated.
+
+.. image:: corner_temperature.png
+   :width: 600
 
 Noise
 -----
@@ -160,6 +176,14 @@ The input-referred noise over 200 Hz to 10 kHz is a row under Electrical
 characteristics, with the noise efficiency factor of the whole channel and of
 the OTA alone beside it. The OTA's input pair makes most of it. The reference
 filter keeps the mid-rail buffer's noise out of the band.
+
+The plot gives the real-number model's input-referred density from 1 Hz to
+20 kHz at tt and 27 C, recorded from the model over 16.8 s and expected from its
+parameters (`make records-model`, then `make plots`). The model records give
+the densities and the run.
+
+.. image:: noise_density.png
+   :width: 600
 
 Linearity
 ---------
@@ -180,7 +204,10 @@ of 0.1. The high-pass corner follows I_F in proportion. The chip measures the
 corner once, for example with a test tone, and sets the code that brings it
 nearest 250 Hz. The trim switches act on the nanoamp side of the scaling, so
 no switch touches a picoamp node. The corner after trim is a stretch row under
-Electrical characteristics (trim bench).
+Electrical characteristics (trim bench, transistors). The tables below give
+the code nearest 250 Hz from 0 to 70 C at tt, ss and ff.
+
+.. include:: trim_table.rst
 
 Settle and start-up
 -------------------
@@ -206,6 +233,31 @@ The artifact records give the recovery from a 50 mV step with and without a
 1 ms settle pulse, from a -1 V step, and the power-up without a settle pulse,
 at tt and ss_cold (`make artifact`, extracted core).
 
+Real-number model
+-----------------
+
+model/saitrak.sv is a real-number SystemVerilog model of the channel for the
+chip's own simulations, stepped at 1 us. It solves the node equations of x and
+out with C1, C2 and what the chain and the switches add across C2, the shunt
+capacitance at x and at out, the chain's resistance, the OTA's gm and output
+conductance, and the noise of the OTA (white and 1/f) and of the chain. It
+reads every value from a parameter file. The model bench (benches/model.tcl)
+writes that file from block runs at the corner and temperature of its run,
+with the ota, pseudo_resistor and replica_bias extracted, then runs the
+model's Verilator testbench and the channel's ac deck on the same netlists.
+The model's own README (Real-number model) gives the equations, the parameters
+and the testbench.
+
+The agreement row holds the model's high-pass corner to within 10 % of the
+transistors' at 0, 27 and 70 C at every corner. The table under Electrical
+characteristics (Model against the transistors) gives both sides from the
+sign-off run, the model's figures from its testbench and the transistors' from
+the channel's ac, extracted core. The model's high-pass corner lies about 1 %
+above the transistors' at every corner and temperature, and its low-pass
+corner a few percent below. Neither offset was traced further (Design
+failures, Model high-pass corner). The model carries only the OTA's and the
+chain's noise.
+
 Area
 ----
 
@@ -216,13 +268,13 @@ Area
      - Area
      - Source
    * - ota
-     - 20,249 um2
+     - 20,249 um2 (107 um x 189 um)
      - drawn
    * - pseudo_resistor, two instances
-     - 646 um2
+     - 646 um2 (each 47 um x 7 um)
      - drawn
    * - replica_bias
-     - 15,516 um2
+     - 15,516 um2 (175 um x 89 um)
      - drawn
    * - input_network (C1 and C2)
      - 14,544 um2

@@ -175,7 +175,7 @@ benches on the schematic.
      - The x switch is back at minimum width (0.42/0.15), and every run uses
        gmin of 1e-15 S. At ff_hot 0.07 pA reaches x and 0.14 pA reaches
        vfilt.
-     - operating point at ff_hot (recorded in the design notes); no row
+     - operating point at ff_hot (recorded in Design failures); no row
    * - 15
      - A negative input step of more than about 0.6 V with settle low pulls
        x below vss, and the x switch then conducts from vfilt (1.8 nA at
@@ -185,7 +185,8 @@ benches on the schematic.
      - Not fixed. The specification gives no artifact amplitude. settle must
        be asserted over any artifact larger than 0.5 V, and the artifact
        record gets a -1 V step.
-     - artifact record (pending)
+     - artifact records, Stimulator artifact (make artifact, extracted
+       core, not gated)
    * - 16
      - settle no longer stores the OTA's offset, so out steps by about 98
        times the offset at release and then recovers through the chain.
@@ -254,11 +255,11 @@ row, test or run that now covers each.
      - serious
      - Every n-well on a picoamp node carries its junction as an estimated
        load in wires.spice until the cell is drawn, and the wells of the
-       chain and the replica sit on a shifter copy of the midpoint (see the
-       chain notes).
+       chain and the replica sit on a shifter copy of the midpoint (see
+       Chain wells and settle).
      - gain_1k, thd, lp_corner and startup at every corner with the
-       junctions in; extracted well capacitance against the estimate in the
-       layout notes
+       junctions in; extracted well capacitance against the estimate in
+       Layout of the core
    * - R3
      - The filter's settle short dumped its channel charge on vfilt as
        settle fell, and out kicked 34 mV low at tt.
@@ -272,7 +273,8 @@ row, test or run that now covers each.
      - moderate
      - The chip asserts settle after power-up and over artifacts; the case
        is recorded rather than gated.
-     - artifact record (pending)
+     - artifact records, Power-up (make artifact, extracted core, not
+       gated)
    * - R5
      - The start-up measure stepped in whole 1 ms windows, so a change under
        1 ms could not show, and it did not say which reference the mean is

@@ -267,3 +267,55 @@ high gave 58.7 to 62.9 deg on the schematic, but only 56.6 deg at ss_hot once
 the OTA's extraction was simulated (signoff run with the core extracted). There
 are now twenty-four (13 to 18 pF), and the loop keeps 59.9 deg at ss_hot and
 ss_cold and 63.0 deg at tt (loop bench, extracted core).
+
+Model high-pass corner
+----------------------
+
+The model's corner was compared with the channel's ac at tt, 27 C, where the
+transistors give 246.8 Hz (scratch decks on the same header and netlists as
+the model bench, extracted core). Three steps led to the present bench:
+
+1. The chain bench's resistance (3.10 GOhm) with C2 alone gave
+   1/(2 pi R C2) = 249 Hz, 1 % high, but only because two errors cancelled.
+2. An ac run on the chain showed that the midpoint MIMs and the chain's
+   wiring remove 7.9 fF from C2 (C R_a R_b / R_T^2 at each midpoint, see
+   Chain wells and settle). With that the corner rose to 256 Hz, 3.6 % high.
+3. The chain bench sinks its 40 nA with a 1 GOhm shunt beside the source, so
+   the replica draws 41.1 nA, while the bias tree gives it 40.1 nA in the
+   channel. Fed from the tree, the chain gives 3.17 GOhm, as it does inside
+   the channel (scratch run with an ammeter in the chain), and the corner
+   253 Hz at first order. The OTA's finite
+   gain adds (C1 + C_x)/A0 to C2, and the corner taken 3 dB under a peak that
+   the low-pass lowers lies about 2 % under 1/(2 pi R C2). The model now
+   solves the node equations of x and out rather than two separate poles, and
+   reads 249.5 Hz, 1.1 % high (model bench, tt).
+
+The remaining 0.7 to 1.2 % is the same sign at every process corner and
+temperature (model bench at tt, ss and ff, 0, 27 and 70 C) and was not traced
+further.
+
+Model OTA transconductance and noise
+------------------------------------
+
+With both OTA inputs on sources the block run gave gm = 48.9 uS, and the
+model's low-pass corner 27.6 kHz against 26.3 kHz for the transistors. In the
+channel inp sits on vfilt, and the pair's gate capacitance moves vfilt against
+the reference filter's 20 pF, which takes about 8 % off gm. With inp on vfilt
+the block run gives 44.8 uS and the model 25.5 kHz (model bench, tt).
+
+The same block run referred the OTA's noise to inn gave 4.9 uVrms over 200 Hz
+to 10 kHz for the OTA alone, and the model 5.37 uVrms against 4.22 uVrms for
+the channel, because the tail's noise then reaches only the floating input. The
+bench now takes the output noise current of a second OTA with every port on a
+source and divides it by the model's gm, and the model gives 4.19 uVrms
+(model bench, tt).
+
+Model tone window
+-----------------
+
+The model's testbench first measured each tone over four periods rounded to
+whole steps. At 25 kHz a period is 40 steps, so the window could end half a
+step away from a whole number of periods, and the low-pass corner read 0.4 %
+under the model's own equations. The window now
+holds whole periods over at least 2 ms, and the corners agree with the
+equations to 1e-4.

@@ -17,27 +17,23 @@ configuration of kind analog with one row on the cell alone.
    :header-rows: 1
 
    * - Cell
-     - Area
      - Own row (block bench)
      - DRC, LVS
    * - ota
-     - 20,249 um2 (107 um x 189 um)
      - ota_ugf: unity-gain frequency into 2.3 pF at least 0.8 MHz
        (block_ota)
      - zero errors (KLayout and Magic), match
    * - pseudo_resistor
-     - 323 um2 (47 um x 7 um)
      - pair_resistance: 1.05 to 2.0 GOhm with the gate on a bench replica
        at 37.2 pA (block_pseudo_resistor)
      - zero errors, match
    * - replica_bias
-     - 15,516 um2 (175 um x 89 um)
      - replica_current: I_F of 30 to 45 pA (block_replica_bias)
      - zero errors, match
 
 The figures come from `signoff run` on signoff/ota.toml,
 signoff/pseudo_resistor.toml and signoff/replica_bias.toml, each ending in
-SIGNOFF PASS.
+SIGNOFF PASS. The cells' areas are given in the datasheet, section Area.
 
 Matching
 --------

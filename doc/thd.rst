@@ -3,28 +3,40 @@
 Distortion records
 ==================
 
-The channel's distortion comes from the pseudo-resistor chain across C2, whose
-conductance depends on the voltage across it, and from the OTA's output stage
-at large swings. The specification limits THD to 1 % at 1 kHz and 2 mVpp only.
-The sweeps below record how far the channel stands from that limit in amplitude
-and in frequency, and are not rows. A point over 1 % is marked as over.
+The specification limits THD to 1 % at 1 kHz and 2 mVpp only. The two sweeps
+below record how far the channel stands from that point in input amplitude and
+in frequency. They gate nothing, and every point over 1 % is marked as over.
+Over 1 % are the points at 3, 4 and 5 mVpp and at 250 Hz at tt, and the points
+at 3, 4 and 5 mVpp and at 100, 250, 500 and 5000 Hz at ss_cold.
+
+THD grows steeply with the swing and is highest near the 250 Hz corner, where
+the pseudo-resistor chain across C2 carries as much of the feedback current as
+C2 itself. Out's mean moves down as the swing and the frequency grow, which
+takes up part of the output range, so the tables give it beside THD and gain.
+The design review of the first channel, on that channel's schematic, found the
+1 % limit reached near 2.8 mVpp at ss_cold and 0.98 % at 250 Hz at tt. This
+channel reaches 1 % near 2.4 mVpp at ss_cold and gives 1.13 % at 250 Hz at tt.
 
 Every figure was simulated on the transistors by `make thd` (flow/records.tcl,
 `signoff sim` on flow/records.toml with benches/records/thd.sp), with the ota,
-pseudo_resistor and replica_bias from their extracted layout and the other cells
-from their schematics, at trim code 4 with a 2 pF load. The tone is applied
-from the operating point, the run lasts 11 ms plus one period, and THD and
-gain come from ngspice's fourier over that last period (ten harmonics). The
-largest change of out's mean between the last two periods was
-0.83 mV, so every window was settled.
+pseudo_resistor and replica_bias from their extracted layout and the other
+cells from their schematics, at trim code 4 with a 2 pF load. The tone starts
+at the operating point. THD (ten harmonics) and gain come from ngspice's
+fourier over one whole period that begins at 11 ms or after two periods,
+whichever is later, with a largest step of 2 us or 1/500 of the period. At
+1 kHz and 2 mVpp this is the sign-off tran bench's run. Out's mean moved by at
+most 0.24 mV between the window and the period before it (ss_cold, 5 mVpp and
+1000 Hz).
 
-At 1 kHz and 2 mVpp the five corners give 0.643 % at tt, 0.768 % at ss_cold, 0.694 % at ss_hot, 0.686 % at ff_cold, 0.743 % at ff_hot. The
-worst corner, ss_cold, is recorded beside tt.
+At 1 kHz and 2 mVpp the five corners give 0.643 % (tt), 0.768 % (ss_cold),
+0.694 % (ss_hot), 0.686 % (ff_cold), 0.743 % (ff_hot). The sweeps were run at
+tt and at the worst of these, ss_cold, and not at the other corners.
 
 Amplitude
 ---------
 
-THD and gain at 1 kHz. THD reaches 1 % near 2.9 mVpp at tt and near 2.4 mVpp at ss_cold.
+THD and gain at 1 kHz. THD reaches 1 % near 2.9 mVpp at tt and near 2.4 mVpp at
+ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +91,16 @@ THD and gain at 1 kHz. THD reaches 1 % near 2.9 mVpp at tt and near 2.4 mVpp at 
      - 39.37
      - 0.444
 
+The plot shows the same runs (`make plots`, flow/plot_thd.py on
+build/records/thd.txt).
+
 .. image:: thd_amplitude.png
    :width: 600
 
 Frequency
 ---------
 
-THD and gain at 2 mVpp. The gain below the 250 Hz corner falls with the
-high-pass response, and harmonics above the low-pass corner are filtered.
+THD and gain at 2 mVpp. Below 1 kHz the gain follows the high-pass response.
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,8 @@ namespace eval characteristics {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
+    variable model_names {hp_error_pct model_f_hp_hz transistor_f_hp_hz model_gain_1k_db
+        transistor_gain_1k_db model_f_lp_hz transistor_f_lp_hz model_noise_uvrms}
 }
 
 
@@ -89,6 +91,26 @@ proc characteristics::read_split {text} {
     return $split
 }
 
+# figures that the model bench printed as "name = value"
+proc characteristics::read_model {text} {
+    variable model_names
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "unparsed model figure: $line"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $model_names {
+        if {![dict exists $figures $name]} {
+            error "the model bench printed no $name"
+        }
+    }
+    return $figures
+}
+
 # noise efficiency factor of v_ni (uVrms over bandwidth) at a supply current (uA)
 proc characteristics::nef {noise current bandwidth kelvin} {
     variable boltzmann
@@ -159,6 +181,7 @@ proc characteristics::write {spec split output} {
     set currents [read_split [measure::read_text $split]]
 
     set single {}
+    set agreement {}
     set sampled {}
     set swept {}
     dict for {row wheres} $values {
@@ -175,7 +198,9 @@ proc characteristics::write {spec split output} {
         }
         set entry [list $row $about $limit $unit]
         set keys [dict keys $wheres]
-        if {[lsearch -glob $keys {* sample *}] >= 0} {
+        if {$row eq "model_hp_agreement"} {
+            set agreement $entry
+        } elseif {[lsearch -glob $keys {* sample *}] >= 0} {
             lappend sampled $entry
         } elseif {[lsearch -glob $keys {* temp=*}] >= 0 && [lsearch -glob $keys {* vdd=*}] < 0} {
             lappend swept $entry
@@ -239,6 +264,44 @@ proc characteristics::write {spec split output} {
         }
         append text [table [concat Corner [lmap temp $temps {string cat $temp " C"}]] [merge $rows]]
     }
+
+    # the model bench's runs, one folder for each corner and temperature
+    append text [heading "Model against the transistors"]
+    if {$agreement eq {}} {
+        error "no model_hp_agreement row in the values"
+    }
+    set runs {}
+    foreach log [glob -nocomplain [file join $spec model * command.log]] {
+        if {![regexp {^(.+)_temp_(-?[0-9.]+)$} [file tail [file dirname $log]] -> corner temp]} {
+            error "model run folder not named CORNER_temp_T: [file dirname $log]"
+        }
+        dict set runs $corner $temp [read_model [measure::read_text $log]]
+    }
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $runs $corner]} {
+            error "no model run at $corner"
+        }
+        foreach temp [lsort -real [dict keys [dict get $runs $corner]]] {
+            set run [dict get $runs $corner $temp]
+            set line [list $corner $temp]
+            foreach {name scale} {model_f_hp_hz 1 transistor_f_hp_hz 1 hp_error_pct 1 model_gain_1k_db 1
+                    transistor_gain_1k_db 1 model_f_lp_hz 1e-3 transistor_f_lp_hz 1e-3 model_noise_uvrms 1} {
+                lappend line [figure [expr {[dict get $run $name]*$scale}]]
+            }
+            lappend rows $line
+        }
+    }
+    lassign $agreement row about limit
+    append text "hp_error_pct is the row \"$about\"\n"
+    append text "($limit), the difference of the two high-pass corners over the\n"
+    append text "transistors' one. The model's figures come from its\n"
+    append text "testbench on parameters from block runs, and the transistors' from the\n"
+    append text "channel's ac, both on the extracted core. The model's noise is input-referred\n"
+    append text "over 200 Hz to 10 kHz, and the transistors' is the noise row above.\n\n"
+    append text [table {Corner "Temp (C)" "Model f_hp (Hz)" "Transistors f_hp (Hz)" hp_error_pct
+        "Model gain (dB)" "Transistors gain (dB)" "Model f_lp (kHz)" "Transistors f_lp (kHz)"
+        "Model noise (uVrms)"} [merge $rows]]
 
     # operating point figures that the ac bench prints beside its rows
     append text [heading "Voltages at the operating point"]

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow pool.tcl]
+source [file join $root flow runs.tcl]
 cd $root
 
 set config flow/records.toml
@@ -11,16 +12,8 @@ if {$record ni {thd artifact}} {
     exit 1
 }
 
-# corners of the locked limits, in their order
-set handle [open signoff/saitrak.limits.toml r]
-set limits [read $handle]
-close $handle
-set corners {}
-foreach {match name} [regexp -all -inline {\[\[corner\]\]\s*\nname\s*=\s*"([^"]+)"} $limits] {
-    lappend corners $name
-}
-if {"tt" ni $corners} {
-    puts stderr "records: no tt corner in signoff/saitrak.limits.toml"
+if {[catch {dict keys [runs::corners signoff/saitrak.limits.toml]} corners]} {
+    puts stderr "records: $corners"
     exit 1
 }
 
@@ -46,45 +39,19 @@ proc job {key parameters} {
     list $key $command
 }
 
-# the three drawn cells must come from their extraction in every run
-proc extracted {key} {
-    lassign $key bench
-    set netlists [glob -nocomplain [file join [run_folder $key] spec $bench * cells.spice]]
-    if {[llength $netlists] != 1} {
-        return 0
-    }
-    set handle [open [lindex $netlists 0] r]
-    set text [read $handle]
-    close $handle
-    foreach cell {ota pseudo_resistor replica_bias} {
-        if {![regexp -line "^\\* $cell, extracted by Magic$" $text]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# a figure line reads "BENCH CORNER[ name=value ...]: name=value, name=value"
 proc report {key output status} {
     global figures failures runs
     lassign $key bench corner
     incr runs
-    set found 0
-    foreach line [split $output \n] {
-        if {[regexp "^$bench $corner\\M\[^:\]*: (.*)$" $line -> body]} {
-            foreach item [split $body ,] {
-                if {[regexp {^\s*([^=\s]+)=(\S+)\s*$} $item -> name value]
-                        && [string is double -strict $value]} {
-                    dict set figures $key $name $value
-                    set found 1
-                }
-            }
+    set found [runs::figures $output $bench $corner]
+    dict for {where values} $found {
+        dict for {name value} $values {
+            dict set figures $key $name $value
         }
     }
-    set first [lindex [lsearch -all -inline -not -exact [split $output \n] ""] 0]
-    if {!$found} {
-        dict set failures $key "no figures (exit $status): $first"
-    } elseif {![extracted $key]} {
+    if {[dict size $found] == 0} {
+        dict set failures $key "no figures (exit $status): [runs::first_line $output]"
+    } elseif {![runs::extracted [run_folder $key] $bench]} {
         dict set failures $key "the drawn cells were not simulated from their extraction"
     }
     puts "records: $key [expr {[dict exists $failures $key] ? [dict get $failures $key] : "done"}]"
@@ -133,10 +100,13 @@ proc fixed {value {places 3}} {
 
 # document text
 
+# a number keeps its unit on the same line
 proc paragraph {args} {
     set lines {}
     set line ""
-    foreach word [regexp -all -inline {\S+} [join $args " "]] {
+    set text [join $args " "]
+    regsub -all {([0-9]) (kHz|Hz|mVpp|mV/s|mV|ms|us|s|V|%|dB|pF)(?=[\s,.)]|$)} $text "\\1\x01\\2" text
+    foreach word [regexp -all -inline {\S+} $text] {
         if {$line ne "" && [string length "$line $word"] > 79} {
             lappend lines $line
             set line $word
@@ -145,7 +115,15 @@ proc paragraph {args} {
         }
     }
     lappend lines $line
-    return "[join $lines \n]\n\n"
+    return "[string map [list \x01 " "] [join $lines \n]]\n\n"
+}
+
+# a, b and c
+proc series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 proc heading {title mark} {
@@ -325,20 +303,21 @@ proc run_thd {} {
     }
     set overList {}
     foreach corner $chosen {
-        set points {}
-        foreach amplitude $amplitudes {
-            set value [figure [thd_key $corner $amplitude 1000] thd_pct]
-            if {$value ne {} && $value > 1} {
-                lappend points "$amplitude mVpp"
+        set over {}
+        foreach {sweep points unit} [list amplitude $amplitudes mVpp frequency $frequencies Hz] {
+            set listed {}
+            foreach point $points {
+                set key [expr {$sweep eq "amplitude" ? [thd_key $corner $point 1000] : [thd_key $corner 2 $point]}]
+                set value [figure $key thd_pct]
+                if {$value ne {} && $value > 1} {
+                    lappend listed $point
+                }
+            }
+            if {[llength $listed]} {
+                lappend over "[series $listed] $unit"
             }
         }
-        foreach frequency $frequencies {
-            set value [figure [thd_key $corner 2 $frequency] thd_pct]
-            if {$value ne {} && $value > 1} {
-                lappend points "$frequency Hz"
-            }
-        }
-        lappend overList "[expr {[llength $points] ? [join $points {, }] : {no point}}] at $corner"
+        lappend overList "[expr {[llength $over] ? "the points at [join $over { and at }]" : "no point"}] at $corner"
     }
     set crossings {}
     foreach corner $chosen {
@@ -358,7 +337,9 @@ proc run_thd {} {
         "C2 itself. Out's mean moves down as the swing and the frequency grow, which" \
         "takes up part of the output range, so the tables give it beside THD and gain." \
         "The design review of the first channel, on that channel's schematic, found the" \
-        "1 % limit reached near 2.8 mVpp at ss_cold and 0.98 % at 250 Hz at tt."]
+        "1 % limit reached near 2.8 mVpp at ss_cold and 0.98 % at 250 Hz at tt. This" \
+        "channel reaches 1 % [thd_limit_crossing $worst] at $worst and gives" \
+        "[number [figure [thd_key tt 2 250] thd_pct]] % at 250 Hz at tt."]
     append text [paragraph \
         "Every figure was simulated on the transistors by `make thd` (flow/records.tcl," \
         "`signoff sim` on flow/records.toml with benches/records/thd.sp), with the ota," \
@@ -393,7 +374,7 @@ proc run_thd {} {
 
 # artifact records
 
-# run lengths and largest steps, chosen for each case by the runs in doc/artifact.rst
+# run lengths and largest steps
 set step_stop 0.1
 set settle_stop 0.02
 set artifact_stop 0.06
@@ -483,6 +464,58 @@ proc out_operating {key} {
     return {}
 }
 
+# one table row a figure, one cell a corner
+proc corner_rows {chosen items cell} {
+    set rows {}
+    foreach {label item} $items {
+        set row [list $label]
+        foreach corner $chosen {
+            lappend row [$cell $corner {*}$item]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# recoveries with settle in us, without it in ms
+proc step_cell {corner tag name} {
+    set key [list step $corner $tag]
+    switch -- $name {
+        release_ms {
+            return [recovery $key release_ms [expr {$tag eq "plain" ? 1 : 1e3}]]
+        }
+        out_op {
+            return [fixed [out_operating $key]]
+        }
+    }
+    fixed [figure $key $name]
+}
+
+proc powerup_cell {corner name} {
+    global powerup_stop
+    set key [list powerup $corner plain]
+    switch -- $name {
+        settle_ms {
+            return [recovery [list startup $corner pulse] settle_ms]
+        }
+        release_ms {
+            return [recovery $key]
+        }
+        creep_mv_per_s {
+            return [number [figure $key $name]]
+        }
+        late_creep {
+            set late [figure $key out_end_v]
+            set early [figure $key out_to_v]
+            if {$late eq {} || $early eq {}} {
+                return failed
+            }
+            return [number [expr {($late - $early)*1e3/($powerup_stop - 1)}]]
+        }
+    }
+    fixed [figure $key $name]
+}
+
 proc run_artifact {} {
     global corners slots folder failures runs
     global step_stop settle_stop artifact_stop powerup_stop powerup_step check_stop check_step
@@ -540,7 +573,7 @@ proc run_artifact {} {
         "across C2 brings it back. Settle does it at once. While settle is high, x is" \
         "tied to out and the reference filter is shorted, and when it falls the" \
         "filter's short opens first and out starts from its operating point" \
-        "(doc/chain.rst). These records show what each path takes on the transistors." \
+        "(Chain wells and settle). These records show what each path takes on the transistors." \
         "They gate nothing."]
     append text [paragraph \
         "Every figure was simulated by `make artifact` (flow/records.tcl, `signoff sim`" \
@@ -556,7 +589,8 @@ proc run_artifact {} {
         "The worst corner is the one where out takes longest to come back from a 50 mV" \
         "step without settle, because that recovery rests on the chain alone. The five" \
         "corners give [join $plainList {, }], so every case was run at tt and at" \
-        "$worst. The other corners ran only that step."]
+        "$worst. The other corners ran only that step. In the first channel ss_cold" \
+        "took longest, 38 ms."]
 
     append text [heading "Settle timing" -]
     if {$started} {
@@ -588,28 +622,14 @@ proc run_artifact {} {
         "microseconds, while the step and the settle edge are still moving. The runs" \
         "last [format %g [expr {$step_stop*1e3}]] ms without settle and" \
         "[format %g [expr {$settle_stop*1e3}]] ms with it, with a largest step of 1 us."]
-    set rows {}
-    foreach {label tag name} {
-        "Operating point of out (V)" plain out_op
-        "Recovery without settle (ms)" plain release_ms
-        "Lowest out without settle (V)" plain out_min_v
-        "Recovery with settle (us)" settle release_ms
-        "Lowest out with settle (V)" settle out_min_v
-        "Highest out with settle (V)" settle out_max_v
-    } {
-        set row [list $label]
-        foreach corner $chosen {
-            set key [list step $corner $tag]
-            if {$name eq "release_ms"} {
-                lappend row [recovery $key release_ms [expr {$tag eq "settle" ? 1e3 : 1}]]
-            } elseif {$name eq "out_op"} {
-                lappend row [fixed [out_operating $key]]
-            } else {
-                lappend row [fixed [figure $key $name]]
-            }
-        }
-        lappend rows $row
-    }
+    set rows [corner_rows $chosen {
+        "Operating point of out (V)" {plain out_op}
+        "Recovery without settle (ms)" {plain release_ms}
+        "Lowest out without settle (V)" {plain out_min_v}
+        "Recovery with settle (us)" {settle release_ms}
+        "Lowest out with settle (V)" {settle out_min_v}
+        "Highest out with settle (V)" {settle out_max_v}
+    } step_cell]
     append text [table $header $rows]
 
     append text [heading "Stimulator artifact" -]
@@ -618,31 +638,21 @@ proc run_artifact {} {
         "settle pulse from the step (benches/records/step.sp). C1 pulls x below vss," \
         "and out with it through the closed settle switch. The run lasts" \
         "[format %g [expr {$artifact_stop*1e3}]] ms with a largest step of 1 us."]
-    set rows {}
-    foreach {label name} {
-        "Lowest x (V)" x_min_v
-        "Lowest out (V)" out_min_v
-        "Highest out (V)" out_max_v
-        "Recovery (us)" release_ms
-        "Out at the end of the run (V)" out_end_v
-    } {
-        set row [list $label]
-        foreach corner $chosen {
-            set key [list step $corner artifact]
-            if {$name eq "release_ms"} {
-                lappend row [recovery $key release_ms 1e3]
-            } else {
-                lappend row [fixed [figure $key $name]]
-            }
-        }
-        lappend rows $row
-    }
+    set rows [corner_rows $chosen {
+        "Lowest x (V)" {artifact x_min_v}
+        "Lowest out (V)" {artifact out_min_v}
+        "Highest out (V)" {artifact out_max_v}
+        "Recovery (us)" {artifact release_ms}
+        "Out at the end of the run (V)" {artifact out_end_v}
+    } step_cell]
     append text [table $header $rows]
 
     append text [heading "Power-up" -]
     append text [paragraph \
         "The supply ramps to its corner voltage in 10 us with settle held low and no" \
-        "input (benches/records/powerup.sp). The run lasts [format %g $powerup_stop] s with a" \
+        "input (benches/records/powerup.sp). The design review of the first channel" \
+        "(finding R4) found out at 0.17 V after 1 s at tt, creeping up by about" \
+        "50 mV/s. The run lasts [format %g $powerup_stop] s with a" \
         "largest step of [format %g [expr {$powerup_step*1e3}]] ms. The same deck at tt over" \
         "[format %g $check_stop] s with a largest step of [format %g [expr {$check_step*1e6}]] us" \
         "gave out [powerup_check_text]. The start is the time after the ramp from which" \
@@ -651,8 +661,7 @@ proc run_artifact {} {
         "the ramp to the first one-period window of a 1 kHz tone after which out's" \
         "mean and the tone's gain stay within their limits), run under the same" \
         "configuration."]
-    set rows {}
-    foreach {label name} {
+    set rows [corner_rows $chosen {
         "Out at 10 ms (V)" out_10ms_v
         "Out at 100 ms (V)" out_100ms_v
         "Out at 0.5 s (V)" out_from_v
@@ -662,36 +671,7 @@ proc run_artifact {} {
         "Creep from 1 s to the end (mV/s)" late_creep
         "Start without settle (ms)" release_ms
         "Start with the 1 ms pulse (ms)" settle_ms
-    } {
-        set row [list $label]
-        foreach corner $chosen {
-            set key [list powerup $corner plain]
-            switch -- $name {
-                settle_ms {
-                    lappend row [recovery [list startup $corner pulse] settle_ms]
-                }
-                release_ms {
-                    lappend row [recovery $key]
-                }
-                creep_mv_per_s {
-                    lappend row [number [figure $key $name]]
-                }
-                late_creep {
-                    set late [figure $key out_end_v]
-                    set early [figure $key out_to_v]
-                    if {$late eq {} || $early eq {}} {
-                        lappend row failed
-                    } else {
-                        lappend row [number [expr {($late - $early)*1e3/($powerup_stop - 1)}]]
-                    }
-                }
-                default {
-                    lappend row [fixed [figure $key $name]]
-                }
-            }
-        }
-        lappend rows $row
-    }
+    } powerup_cell]
     append text [table $header $rows]
     append text [failure_notes]
     write_document doc/artifact.rst $text

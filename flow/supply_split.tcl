@@ -59,9 +59,12 @@ foreach folder [lsort [glob -type d -directory $runs *]] {
     set handle [open [file join $work run.sp] w]
     puts $handle [metered $deck]
     close $handle
-    if {[catch {exec ngspice -b [file join $work run.sp] > [file join $work run.log] 2>@1}]} {
-        # ngspice exits non-zero on warnings too, so the figures decide
-    }
+    # ngspice writes bsim4v5.out where it runs, and exits non-zero on warnings
+    # too, so it runs in the work folder and the figures decide
+    set here [pwd]
+    cd $work
+    catch {exec ngspice -b run.sp > run.log 2>@1}
+    cd $here
     set log [measure::read_text [file join $work run.log]]
     set row [list $corner]
     foreach name [concat $blocks total] {

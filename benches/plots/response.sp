@@ -1,0 +1,14 @@
+saitrak gain against frequency for the datasheet
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 in out vref iref trim2 trim1 trim0 settle saitrak
+vsupply vdd 0 {vdd}
+vsource source 0 dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 50 10m 10meg
+meas ac gain_1k_db find vdb(out) at=1k
+let gain_db = vdb(out)
+wrdata response.txt gain_db
+.endc
+.end

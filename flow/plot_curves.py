@@ -1,0 +1,63 @@
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+kind, data, png = sys.argv[1:4]
+
+
+def rows(path):
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and not line.startswith("#") and fields[0] != "process":
+                yield fields
+
+
+figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+
+if kind == "response":
+    curves = {}
+    for corner, frequency, gain in rows(data):
+        curves.setdefault(corner, ([], []))
+        curves[corner][0].append(float(frequency))
+        curves[corner][1].append(float(gain))
+    if not curves:
+        sys.exit(f"plot_curves: no rows in {data}")
+    for corner, (frequencies, gains) in curves.items():
+        axes.semilogx(frequencies, gains, label=corner, linewidth=1.2)
+    axes.set_xlim(1e-2, 1e7)
+    axes.set_ylim(-60, 45)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(title="extracted core", fontsize=8, title_fontsize=8, loc="lower center")
+
+elif kind == "corner_temperature":
+    curves = {}
+    for process, vdd, temp, replica, fixed in rows(data):
+        label = f"{process}, {vdd} V"
+        curves.setdefault(label, ([], [], []))
+        curves[label][0].append(float(temp))
+        curves[label][1].append(float(replica))
+        curves[label][2].append(float(fixed))
+    if not curves:
+        sys.exit(f"plot_curves: no rows in {data}")
+    for index, (label, (temps, replica, fixed)) in enumerate(curves.items()):
+        color = f"C{index}"
+        axes.semilogy(temps, replica, color=color, marker="o", markersize=3, label=f"{label}, replica")
+        axes.semilogy(temps, fixed, color=color, marker="s", markersize=3, linestyle="--",
+                      label=f"{label}, fixed gate")
+    axes.axhspan(150, 450, color="0.9", zorder=0, label="150 to 450 Hz")
+    axes.set_ylim(1, 1e6)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("high-pass corner (Hz)")
+    axes.legend(title="extracted core", fontsize=7, title_fontsize=7, ncol=2, loc="upper left")
+
+else:
+    sys.exit(f"plot_curves: unknown plot {kind}")
+
+axes.grid(True, which="major", linewidth=0.5, color="0.8")
+figure.tight_layout()
+figure.savefig(png)

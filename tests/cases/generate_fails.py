@@ -1,0 +1,3 @@
+import sys
+
+sys.exit("stops before writing anything")

@@ -1,0 +1,3 @@
+import sys
+
+root = sys.argv[1]
