@@ -92,17 +92,9 @@ proc characteristics::read_split {text} {
 }
 
 # figures that the model bench printed as "name = value"
-proc characteristics::read_model {text} {
+proc characteristics::read_model {path} {
     variable model_names
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "unparsed model figure: $line"
-            }
-            dict set figures $name $value
-        }
-    }
+    set figures [measure::read_values $path]
     foreach name $model_names {
         if {![dict exists $figures $name]} {
             error "the model bench printed no $name"
@@ -275,7 +267,7 @@ proc characteristics::write {spec split output} {
         if {![regexp {^(.+)_temp_(-?[0-9.]+)$} [file tail [file dirname $log]] -> corner temp]} {
             error "model run folder not named CORNER_temp_T: [file dirname $log]"
         }
-        dict set runs $corner $temp [read_model [measure::read_text $log]]
+        dict set runs $corner $temp [read_model $log]
     }
     set rows {}
     foreach corner $corners {

@@ -34,15 +34,7 @@ proc gather {key output status} {
 proc run_figures {key bench corner out} {
     global outputs folder
     lassign [dict get $outputs $key] output status
-    set found [dict create]
-    dict for {where values} [runs::figures $output $bench $corner] {
-        set temperature ""
-        regexp {temp=([-0-9.]+)} $where -> temperature
-        if {$temperature ne ""} {
-            set temperature [expr {int(round($temperature))}]
-        }
-        dict set found $temperature $values
-    }
+    set found [runs::by_temperature $output $bench $corner]
     if {[dict size $found] == 0} {
         note_failure "$bench at $corner printed no figures (exit $status): [runs::first_line $output]"
     } elseif {![runs::extracted $folder/$out $bench]} {

@@ -41,11 +41,9 @@ proc run_folder {bench corner} {
 proc report {key output status} {
     global figures failures
     lassign $key bench corner
-    set found [runs::figures $output $bench $corner]
-    dict for {where values} $found {
-        regexp {temp=([-0-9.]+)} $where -> temp
-        dict set figures [list $bench $corner [expr {[info exists temp] ? $temp : ""}]] $values
-        unset -nocomplain temp
+    set found [runs::by_temperature $output $bench $corner]
+    dict for {temp values} $found {
+        dict set figures [list $bench $corner $temp] $values
     }
     if {[dict size $found] == 0} {
         dict set failures $key "no figures (exit $status): [runs::first_line $output]"
@@ -100,13 +98,11 @@ proc run_response {} {
             puts stderr "plots: no response.txt in [run_folder response $corner]"
             exit 1
         }
-        set source [open [lindex $data 0] r]
-        foreach line [split [read $source] \n] {
+        foreach line [split [measure::read_text [lindex $data 0]] \n] {
             if {[llength $line] == 2} {
                 puts $handle [format "%s %.6e %.4f" $corner {*}$line]
             }
         }
-        close $source
     }
     close $handle
     puts "plots: $folder/response.txt written"
@@ -128,7 +124,7 @@ proc run_corner_temperature {} {
         foreach temp $temperatures {
             set line [list $process $vdd $temp]
             foreach name {f_hp_replica_hz f_hp_fixed_hz} {
-                set value [figure fixedgate $corner [format %.1f $temp] $name]
+                set value [figure fixedgate $corner $temp $name]
                 if {$value eq "nan"} {
                     puts stderr "plots: no $name at $corner, $temp C"
                     exit 1

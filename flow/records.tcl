@@ -455,9 +455,7 @@ proc out_operating {key} {
     if {[llength $files] != 1} {
         return {}
     }
-    set handle [open [lindex $files 0] r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text [lindex $files 0]]
     if {[regexp {out_op\s*=\s*(\S+)} $text -> value] && [string is double -strict $value]} {
         return $value
     }

@@ -1,19 +1,14 @@
 # reading signoff sim runs for the flows outside sign-off
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
 namespace eval runs {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
-
-proc runs::read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # corners of the locked limits, in their order, each with its supply
 proc runs::corners {limits} {
     set corners [dict create]
-    set text [read_file $limits]
+    set text [measure::read_text $limits]
     foreach heading [regexp -all -inline -indices {\[\[corner\]\]} $text] {
         set body [string range $text [lindex $heading 1]+1 end]
         regexp {^(.*?)(\n\[|$)} $body -> body
@@ -47,6 +42,20 @@ proc runs::figures {output bench corner} {
     return $found
 }
 
+# the same figures keyed by the run's temperature in whole degrees, "" for a
+# run without --at temp
+proc runs::by_temperature {output bench corner} {
+    set found [dict create]
+    dict for {where values} [figures $output $bench $corner] {
+        set temperature ""
+        if {[regexp {temp=([-0-9.]+)} $where -> value]} {
+            set temperature [expr {int(round($value))}]
+        }
+        dict set found $temperature $values
+    }
+    return $found
+}
+
 # the three drawn cells must come from their extraction in every run of a folder
 proc runs::extracted {folder bench} {
     set netlists [glob -nocomplain [file join $folder spec $bench * cells.spice]]
@@ -54,7 +63,7 @@ proc runs::extracted {folder bench} {
         return 0
     }
     foreach netlist $netlists {
-        set text [read_file $netlist]
+        set text [measure::read_text $netlist]
         foreach cell {ota pseudo_resistor replica_bias} {
             if {![regexp -line "^\\* $cell, extracted by Magic$" $text]} {
                 return 0

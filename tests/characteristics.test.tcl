@@ -21,6 +21,6 @@ check values_no_header {characteristics::read_values "gain_1k,tt,40.1,dB,schemat
 check values_missing {case no_such_values.csv} error
 check split_read {dict get [characteristics::read_split [case characteristics_split.txt]] ss_cold total} 13.188
 check split_short_line {characteristics::read_split [case characteristics_split_short.txt]} error
-check model_run_read {dict get [characteristics::read_model [case characteristics_model.txt]] transistor_f_hp_hz} 250
-check model_run_missing {characteristics::read_model [case characteristics_model_short.txt]} error
-check model_run_garbled {characteristics::read_model [case characteristics_model_garbled.txt]} error
+check model_run_read {dict get [characteristics::read_model [file join $here cases characteristics_model.txt]] transistor_f_hp_hz} 250
+check model_run_missing {characteristics::read_model [file join $here cases characteristics_model_short.txt]} error
+check model_run_garbled {characteristics::read_model [file join $here cases characteristics_model_garbled.txt]} error
