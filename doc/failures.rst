@@ -319,3 +319,12 @@ step away from a whole number of periods, and the low-pass corner read 0.4 %
 under the model's own equations. The window now
 holds whole periods over at least 2 ms, and the corners agree with the
 equations to 1e-4.
+
+Model spectrum band
+-------------------
+
+The model records read the noise density at 20 kHz between two of the
+testbench's bands, twenty a decade. The last band lay at 19.95 kHz, so the first
+`make records-model` stopped with "spectrum does not reach 20000 Hz". The
+testbench now writes one more band, at 22.4 kHz, and the records read 37.7
+nV/rtHz at 20 kHz (model records, tt, 27 C).
