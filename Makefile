@@ -1,13 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer settle_switch
-BENCHES := ac noise tran loop supply startup psrr trim fixedgate chain replica_loop midpoint release
+# longest first, so that the pool ends with short runs
+BENCHES := model release fixedgate tran startup trim loop replica_loop midpoint psrr noise ac supply chain
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 DRAWN := ota pseudo_resistor replica_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 0
 PLOT_PYTHON := build/venv/bin/python
 
 .PHONY: all netlist layout plots schematics sim crossings characteristics thd artifact model records-model test clean
@@ -47,8 +49,10 @@ schematics:
 		case $$script in */schematic.py) ;; *) python3 $$script . || exit 1 ;; esac; \
 	done
 
-sim: netlist
-	tclsh flow/sim.tcl signoff/saitrak.toml $(CORNER) $(BENCHES)
+# the channel benches simulate the drawn cells' extraction, and the model bench
+# runs the model's testbench
+sim: netlist layout model
+	tclsh flow/sim.tcl signoff/saitrak.toml $(CORNER) $(SAMPLES) $(BENCHES)
 
 # the datasheet's tables, typed out from the last signoff run of the channel
 # (make test or signoff run signoff/saitrak.toml first)
