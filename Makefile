@@ -54,12 +54,13 @@ schematics:
 sim: netlist layout model
 	tclsh flow/sim.tcl signoff/saitrak.toml $(CORNER) $(SAMPLES) $(BENCHES)
 
-# the datasheet's tables, typed out from the last signoff run of the channel
+# the datasheet's tables and the README's results, typed out from the last
+# signoff run of the channel
 # (make test or signoff run signoff/saitrak.toml first)
 characteristics:
 	@mkdir -p build/records
 	tclsh flow/supply_split.tcl build/signoff/saitrak/spec/supply build/records/supply_split > build/records/supply_split.txt
-	tclsh flow/characteristics.tcl build/signoff/saitrak/spec build/records/supply_split.txt doc/characteristics.rst
+	tclsh flow/characteristics.tcl build/signoff/saitrak/spec build/records/supply_split.txt doc/characteristics.rst README.md
 
 # block benches and channel benches at the crossings of the specification's ranges, outside sign-off
 crossings: netlist layout

@@ -1,5 +1,205 @@
-.. typed out by flow/characteristics.tcl from the values of the last
-   `signoff run signoff/saitrak.toml`; edit the script, not this file
+.. typed out by flow/characteristics.tcl (make characteristics) from the
+   values of the last `signoff run signoff/saitrak.toml`; edit the script,
+   not this file
+
+Summary
+~~~~~~~
+
+Least, typical (tt) and greatest value of every row over the runs that
+its conditions name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Limit
+     - Conditions
+     - Source
+   * - Midband gain at 1 kHz (dB)
+     - 39.95
+     - 40.07
+     - 40.18
+     - at least 39, at most 41
+     - every corner
+     - extracted core
+   * - High-pass -3 dB corner (Hz)
+     - 198.8
+     - 246.8
+     - 296
+     - at least 150, at most 450
+     - every corner
+     - extracted core
+   * - Low-pass -3 dB corner (Hz)
+     - 25522
+     - 26270
+     - 26270
+     - at least 8000
+     - every corner
+     - extracted core
+   * - Input-referred noise, 200 Hz to 10 kHz (uVrms)
+     - 3.921
+     - 4.219
+     - 4.728
+     - at most 6
+     - every corner
+     - extracted core
+   * - THD at 1 kHz, 2 mVpp input (%)
+     - 0.6429
+     - 0.6429
+     - 0.7679
+     - at most 1
+     - every corner
+     - extracted core
+   * - Phase margin of the OTA loop (deg)
+     - 86.23
+     - 86.6
+     - 87.09
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the buffer loop (deg)
+     - 95.61
+     - 106
+     - 116
+     - at least 55
+     - every corner
+     - extracted core
+   * - Supply current at 1.8 V and 27 C (uA)
+     - 13.19
+     - 13.2
+     - 13.22
+     - at most 15
+     - tt, ss and ff at 1.8 V and 27 C
+     - extracted core
+   * - Transient gain of the whole channel at 1 kHz, typical corner (dB)
+     - 40.15
+     - 40.15
+     - 40.15
+     - at least 39, at most 41
+     - tt
+     - extracted core
+   * - Transient gain of the whole channel at 1 kHz (dB)
+     - 40.08
+     - 40.15
+     - 40.21
+     - at least 39, at most 41
+     - every corner
+     - extracted core
+   * - Output within 10 mV of its final level after the supply ramp (ms)
+     - 1.99
+     - 2.04
+     - 4.59
+     - at most 10
+     - every corner
+     - extracted core
+   * - High-pass corner after trim (Hz)
+     - 238.1
+     - 246.8
+     - 260.7
+     - at least 200, at most 320
+     - every corner
+     - extracted core
+   * - Input-referred supply rejection at 1 kHz (dB)
+     - 81.28
+     - 82.83
+     - 82.83
+     - at least 40
+     - every corner
+     - extracted core
+   * - Phase margin of the OTA loop while settle is high and the reset switch ties x to out (deg)
+     - 59.87
+     - 62.98
+     - 64.04
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the buffer loop while settle is high (deg)
+     - 79.7
+     - 91.37
+     - 104.9
+     - at least 55
+     - every corner
+     - extracted core
+   * - Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point (ms)
+     - 0
+     - 0
+     - 0
+     - at most 1
+     - every corner
+     - extracted core
+   * - Highest return ratio of either midpoint loop, broken at its level shifter input
+     - 0.2532
+     - 0.322
+     - 0.409
+     - at most 0.5
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop in the channel, trim code 4 (deg)
+     - 99.52
+     - 100.1
+     - 100.7
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop, trim code 0 (deg)
+     - 99.49
+     - 99.76
+     - 100.1
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop, trim code 7 (deg)
+     - 99.87
+     - 100.6
+     - 101.4
+     - at least 55
+     - every corner
+     - extracted core
+   * - High-pass -3 dB corner, 20 mismatch samples at every corner (Hz)
+     - 179.3
+     - 
+     - 325.3
+     - at least 150, at most 450
+     - mismatch samples at tt
+     - extracted core
+   * - Start-up after the supply ramp, 20 mismatch samples (ms)
+     - 1.99
+     - 
+     - 2.14
+     - at most 10
+     - mismatch samples at tt
+     - extracted core
+   * - Settle release, 20 mismatch samples (ms)
+     - 0
+     - 
+     - 0
+     - at most 1
+     - mismatch samples at tt
+     - extracted core
+   * - High-pass corner with the pseudo-resistor gate at a fixed voltage (Hz)
+     - 3.357
+     - 251
+     - 6878
+     - no limit
+     - 0, 27 and 70 C at every corner
+     - extracted core
+   * - High-pass corner with the replica-biased gate, same runs (Hz)
+     - 189.9
+     - 235.2
+     - 281.4
+     - no limit
+     - 0, 27 and 70 C at every corner
+     - extracted core
+   * - High-pass corner of the model against the transistors (%)
+     - 0.6693
+     - 1.116
+     - 1.185
+     - at most 10
+     - 0, 27 and 70 C at every corner
+     - model against the extracted core
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -63,13 +263,6 @@ Figures at each corner
      - 108
      - 101.5
      - 95.61
-   * - Supply current at 1.8 V and 27 C
-     - at most 15 uA
-     - 13.2
-     - 13.19
-     - 13.19
-     - 13.22
-     - 13.22
    * - Transient gain of the whole channel at 1 kHz, typical corner
      - at least 39, at most 41 dB
      - 40.15
@@ -155,6 +348,23 @@ Figures at each corner
      - 99.87
      - 100.4
 
+At 1.8 V and 27 C
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Supply current at 1.8 V and 27 C
+     - at most 15 uA
+     - 13.2
+     - 13.19
+     - 13.22
+
 Mismatch
 ~~~~~~~~
 
@@ -163,20 +373,32 @@ Mismatch
 
    * - Row
      - Limit
-     - Samples
-     - Range at tt
-   * - High-pass -3 dB corner, 20 mismatch samples
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - High-pass -3 dB corner, 20 mismatch samples at every corner
      - at least 150, at most 450 Hz
-     - 20
      - 179.3 to 325.3
+     - not run
+     - not run
+     - not run
+     - not run
    * - Start-up after the supply ramp, 20 mismatch samples
      - at most 10 ms
-     - 20
      - 1.99 to 2.14
+     - not run
+     - not run
+     - not run
+     - not run
    * - Settle release, 20 mismatch samples
      - at most 1 ms
-     - 20
      - 0 to 0
+     - not run
+     - not run
+     - not run
+     - not run
 
 Against temperature
 ~~~~~~~~~~~~~~~~~~~
@@ -186,19 +408,19 @@ High-pass corner with the pseudo-resistor gate at a fixed voltage, in Hz (no lim
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Process, supply
      - 0 C
      - 27 C
      - 70 C
-   * - tt
+   * - tt, 1.8 V
      - 48.54
      - 251
      - 1678
-   * - ss_cold, ss_hot
+   * - ss, 1.62 V
      - 3.357
      - 24.11
      - 267.9
-   * - ff_cold, ff_hot
+   * - ff, 1.98 V
      - 544.3
      - 1874
      - 6878
@@ -208,19 +430,19 @@ High-pass corner with the replica-biased gate, same runs, in Hz (no limit).
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Process, supply
      - 0 C
      - 27 C
      - 70 C
-   * - tt
+   * - tt, 1.8 V
      - 243.5
      - 235.2
      - 217.9
-   * - ss_cold, ss_hot
+   * - ss, 1.62 V
      - 212.4
      - 205.1
      - 189.9
-   * - ff_cold, ff_hot
+   * - ff, 1.98 V
      - 281.4
      - 272.1
      - 252.4
@@ -238,7 +460,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Process, supply
      - Temp (C)
      - Model f_hp (Hz)
      - Transistors f_hp (Hz)
@@ -248,7 +470,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - Model f_lp (kHz)
      - Transistors f_lp (kHz)
      - Model noise (uVrms)
-   * - tt
+   * - tt, 1.8 V
      - 0
      - 260.4
      - 257.6
@@ -258,7 +480,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.52
      - 26.11
      - 4.043
-   * - tt
+   * - tt, 1.8 V
      - 27
      - 249.5
      - 246.8
@@ -268,7 +490,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.46
      - 26.27
      - 4.192
-   * - tt
+   * - tt, 1.8 V
      - 70
      - 228.7
      - 226.8
@@ -278,7 +500,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.05
      - 25.93
      - 4.467
-   * - ss_cold, ss_hot
+   * - ss, 1.62 V
      - 0
      - 228.5
      - 225.9
@@ -288,7 +510,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.04
      - 25.83
      - 3.885
-   * - ss_cold, ss_hot
+   * - ss, 1.62 V
      - 27
      - 218.8
      - 216.3
@@ -298,7 +520,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25
      - 25.96
      - 4.028
-   * - ss_cold, ss_hot
+   * - ss, 1.62 V
      - 70
      - 200.7
      - 198.8
@@ -308,7 +530,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 24.5
      - 25.52
      - 4.294
-   * - ff_cold, ff_hot
+   * - ff, 1.98 V
      - 0
      - 299
      - 296
@@ -318,7 +540,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.86
      - 26.21
      - 4.257
-   * - ff_cold, ff_hot
+   * - ff, 1.98 V
      - 27
      - 286.4
      - 283.6
@@ -328,7 +550,7 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - 25.83
      - 26.44
      - 4.412
-   * - ff_cold, ff_hot
+   * - ff, 1.98 V
      - 70
      - 262.4
      - 260.7
@@ -382,7 +604,7 @@ Supply current by block
 .. list-table::
    :header-rows: 1
 
-   * - Corner (1.8 V, 27 C)
+   * - Process (1.8 V, 27 C)
      - ota (uA)
      - buffer (uA)
      - replica (uA)
@@ -396,14 +618,14 @@ Supply current by block
      - 0.701
      - 0.000
      - 13.201
-   * - ss_cold, ss_hot
+   * - ss
      - 10.418
      - 1.973
      - 0.096
      - 0.701
      - 0.000
      - 13.188
-   * - ff_cold, ff_hot
+   * - ff
      - 10.431
      - 1.984
      - 0.097

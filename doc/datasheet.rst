@@ -129,25 +129,32 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of
-`signoff run signoff/saitrak.toml`, with the ota, pseudo_resistor and
-replica_bias simulated from their layout extracted by Magic (capacitance
-only) and the other cells from their schematics with estimated wire and well
-loads, at trim code 4 with a 2 pF load. The sign-off table words these runs
-as "on the schematic", since part of the netlist is schematic; they are
-marked extracted here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+`signoff run signoff/saitrak.toml`, at trim code 4 with a 2 pF load, and is
+typed out from that run's values by `make characteristics`. The ota,
+pseudo_resistor and replica_bias are simulated from their layout extracted by
+Magic (capacitance only) and the other cells from their schematics with
+estimated wire and well loads. The sign-off table words these runs as "on the
+schematic", since part of the netlist is schematic, and they are marked
+extracted core here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C), ss_hot (ss, 1.62 V, 70 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff,
 1.98 V, 70 C), with the resistors and capacitors at their high values at ss
-and low at ff. The mismatch runs are 20 fixed-seed samples at tt. The tables
-are typed out from that run's values by `make characteristics`.
+and low at ff. A row held at 1.8 V and 27 C runs each process once, and a row
+swept in temperature replaces the corner's own temperature, so those rows
+are given by process and supply. The mismatch rows run 20 fixed-seed samples
+at the corners that they name.
+
+The high-pass and low-pass corners are the frequencies at which the gain
+falls 3 dB below its own peak in the ac bench.
 
 .. include:: characteristics.rst
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
 
-Gain against frequency at the five corners, from `make plots` (flow/plots.tcl,
-`signoff sim` of benches/plots/response.sp on flow/plots.toml, extracted
-core, trim code 4, 2 pF load).
+Gain against frequency at the five corners from 10 Hz to 1 MHz, with the
+limits of the gain, high-pass and low-pass rows marked, from `make plots`
+(flow/plots.tcl, `signoff sim` of benches/plots/response.sp on
+flow/plots.toml, extracted core, trim code 4, 2 pF load).
 
 .. image:: response.png
    :width: 600
@@ -160,11 +167,18 @@ channel with the chain gates on one fixed voltage, chosen for 250 Hz at tt and
 27 C, moves by more than three decades over process and temperature, while
 the replica-biased corner stays within the limits. The plot gives both from 0
 to 70 C in 10 C steps at tt (1.8 V), ss (1.62 V, resistors and capacitors
-high) and ff (1.98 V, low), taken at the 37 dB crossing of the fixedgate bench
-(`make plots`, flow/plots.tcl, `signoff sim` on flow/plots.toml, extracted
-core). The table under Electrical characteristics (Against temperature) gives
-the same bench's figures at 0, 27 and 70 C from the sign-off run. The
-fixed-gate corner is recorded, not gated.
+high) and ff (1.98 V, low), from the fixedgate bench (`make plots`,
+flow/plots.tcl, `signoff sim` on flow/plots.toml, extracted core). The table
+under Electrical characteristics (Against temperature) gives the same bench's
+figures at 0, 27 and 70 C from the sign-off run. The fixed-gate corner is
+recorded, not gated.
+
+The fixedgate bench reads both channels where the gain crosses 37 dB, 3 dB
+below the nominal 40 dB, and not 3 dB below each response's own peak
+(Design review, finding 8). The replica-biased channel peaks near 40.2 dB, so
+its corner in this comparison lies about 5 % below the high-pass corner row
+at the same corner and temperature (235.2 Hz against 246.8 Hz at tt and
+27 C). The high-pass corner row is the channel's figure.
 
 .. image:: corner_temperature.png
    :width: 600

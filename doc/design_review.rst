@@ -377,3 +377,120 @@ fault: an offset at a shifter's well node moves gate and well together, which
 changes a pair's conductance by 3.2 %/mV against 2.4 %/mV for a gate offset;
 the hp_corner_mismatch row covers it. Not run by the reviewer: start-up, THD,
 noise and f_lp, which need the real shifter, OTA and filter.
+
+Review of the drawn core
+------------------------
+
+The channel with the ota, pseudo_resistor and replica_bias drawn and
+extracted was read as at a design review: the extracted netlists, the layout,
+the waveforms around the settle pulse, and `signoff sim` runs at conditions
+that sign-off does not use (mismatch at the extreme corners, six crossings, a
+5 pF load, an electrode source, a spike train, THD against amplitude, a settle
+pulse while running). Unless a case says otherwise, its figures are from the
+extracted core. Sign-off had passed on every configuration before this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Over the 20 fixed-seed samples the high-pass corner spans 148.7 to
+       257.3 Hz at ss_hot (one sample under 150 Hz), 210.9 to 393.3 Hz at
+       ff_cold and 179.3 to 325.3 Hz at tt, with sigma 13 to 15 % of the mean
+       at every corner. The mismatch row ran its samples at tt only, so it
+       passed. Runs with one group of devices free at a time put most of the
+       variance in the level-shifter path: the followers 44 %, the shifter
+       diodes 15 %, the follower sources and the replica unit 10 % each, the
+       taps 9 %. The schematic gives the same spread, so extraction did not
+       cause it.
+     - serious
+     - Followers of about 9 times the area, diodes, follower sources and taps
+       of about 4 times, the replica as two units in parallel, and the three
+       shifters interleaved in one common-centroid array. The midpoint loop
+       is run again, because the larger followers load mid1 and mid2.
+     - hp_corner_mismatch with its 20 samples at every corner;
+       hp_corner_3sigma (own row, mean and 3 sigma of 20 samples within 150
+       to 450 Hz at every corner); midpoint_return
+   * - R8
+     - The replica unit was not drawn like the chain units: 0.31 um from its
+       n-well edge against 0.74 um, in a two-unit row against a four-unit row
+       over a tap strip. The kit's models have no well-proximity or stress
+       term, so no simulation shows the offset between replica and chain.
+       The 1 um metal3 channel also coupled the picoamp nets (gate0 73 fF,
+       19.3 fF of it to gate1; mid1 23.9 fF).
+     - moderate
+     - The replica is drawn as the same four-unit row as a chain pair, with
+       dummy end units and the same well, taps and spacing, beside the chain
+       units, and vss tracks run between picoamp tracks and their
+       neighbours.
+     - the replica_bias layout script, and Layout of the core with the well
+       edge distances of replica and chain units read from the GDS
+   * - R9
+     - THD at 2 mVpp was 0.64 to 0.78 % on the extracted core. At ss_cold
+       HD2 was 0.60 % and HD3 0.47 %, and HD2 did not fall with the square of
+       the amplitude, so more sections alone cannot bring THD near 0.3 %.
+       With the chain replaced by a linear resistor THD was 0.11 %. A pair
+       that tracks its own midpoint should make odd harmonics only.
+     - moderate
+     - The second harmonic is traced to its cause and removed (one pair and
+       its shifter swept in common mode and differentially, the gate's
+       tracking gain, the well-to-midpoint offset).
+     - thd at every corner; THD against amplitude and frequency in the
+       Distortion records (make thd)
+   * - R10
+     - settle_switch's load node floated at 64 mV between pulses, so closing
+       the switch pulled out to 0.30 V (tt) and kicked vfilt by -15 mV. The
+       release row started its pulse at the operating point with no input,
+       so out never left its 10 mV band and the row would have read 0 ms for
+       a release ten times worse.
+     - moderate
+     - The load node is held at vmid while the switch is open, and the
+       release bench gets a case with a 50 mV input step during the pulse.
+     - release_peak_mv (own row, largest deviation of out after release, at
+       every corner) and release_peak_mismatch (20 samples), both on the
+       case with the input step; release_ms and release_mismatch
+   * - R11
+     - The OTA's input pair takes 4.96 uA of the channel's 13.2 uA and the
+       B = 1 output branches as much again. The OTA makes 4.07 of the
+       4.22 uVrms at tt, and NEF is 5.97 for the channel. No limit is
+       missed.
+     - minor
+     - None in this round. Current-starved mirrors (degenerated, cascoded
+       sinks taking about 7/8 of each input drain current, the buffer at
+       about 1 uA) stay open as a design option. The review's hand estimate
+       of 7.3 uA, 3.8 uVrms and NEF 4.0 has not been simulated.
+     - noise and supply_current at every corner; NEF of the channel and of
+       the OTA in the datasheet (Electrical characteristics)
+   * - R12
+     - `make sim`, the first command of the README, failed on a fresh clone
+       because the channel benches need the drawn cells and sim did not
+       depend on layout. After `make layout` it took 21 minutes, because it
+       also ran the mismatch samples, left out the model bench and ended
+       with no verdict.
+     - serious for users
+     - sim depends on layout and on the model's testbench, runs every bench
+       once at one corner (CORNER=, tt by default) with no samples unless
+       SAMPLES= asks for them, includes the model bench, and ends with one
+       line that counts the rows met and missed and the benches that failed.
+       A bench that exits with an error or prints no row counts as failed.
+     - tests/sim.test.tcl: sim_makes_layout (a dry run with every target out
+       of date, as in a fresh clone, draws the three cells and builds the
+       model before the benches), sim_default_corner, sim_corner_samples, and
+       the reading of the printout on known, missed, garbled and empty
+       runs; `make sim` on a fresh clone, timed in the README
+
+Checked and holding in the same review: the input pair is common-centroid both
+ways with dummies, an n-tap ring and a middle strip, and the nfet mirrors are
+checkerboards. Mismatch in the OTA, buffer, filter, settle switch and loop
+amplifier moves the corner by 0.1 to 0.3 Hz. A settle pulse while running
+leaves out within 1.2 mV at every corner, and a 50 mV step with a 1 ms settle
+pulse is recovered when settle falls. Six held-out crossings hold every row,
+and trim brings each within 200 to 320 Hz. A 5 pF load keeps f_lp at
+11.2 kHz and the settle loop at 60.7 deg at ss_cold. The model agrees at
+held-out conditions within 1.1 % on the high-pass corner, 0.02 dB on gain,
+3.5 % on the low-pass corner and 1.1 % on noise.

@@ -1,10 +1,11 @@
-# types out the datasheet's tables of figures from the last sign-off run
-#   tclsh flow/characteristics.tcl SPEC_DIR SPLIT OUTPUT.rst
+# types out the datasheet's tables of figures from the last sign-off run, and
+# the results table between the markers of the README
+#   tclsh flow/characteristics.tcl SPEC_DIR SPLIT OUTPUT.rst README.md
 # SPEC_DIR is the spec folder of `signoff run signoff/saitrak.toml`
 # (build/signoff/saitrak/spec), which holds values.csv, table.md and the runs,
 # and SPLIT is what flow/supply_split.tcl printed for the same run.
 
-source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval characteristics {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -12,36 +13,75 @@ namespace eval characteristics {
     variable charge 1.602176634e-19
     variable model_names {hp_error_pct model_f_hp_hz transistor_f_hp_hz model_gain_1k_db
         transistor_gain_1k_db model_f_lp_hz transistor_f_lp_hz model_noise_uvrms}
+    variable begin "<!-- results: typed out by flow/characteristics.tcl (make characteristics) from the last signoff run of signoff/saitrak.toml; edit the script, not this table -->"
+    variable end "<!-- end of results -->"
 }
 
 
-# row label against its limit and unit, from the sign-off table
-proc characteristics::read_limits {text} {
-    set limits {}
-    foreach line [lrange [split [string trim $text] \n] 2 end] {
+# row label against its limit, unit, worst, place of the worst, least and
+# greatest, from the sign-off table
+proc characteristics::read_table {text} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        error "sign-off table has no header"
+    }
+    set table {}
+    foreach line [lrange $lines 2 end] {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
         if {[llength $cells] != 8} {
             error "unparsed table line: $line"
         }
-        dict set limits [lindex $cells 0] [list [lindex $cells 1] [lindex $cells 3]]
+        lassign $cells about limit worst unit where least greatest status
+        dict set table $about [dict create limit $limit unit $unit worst $worst where $where \
+            least $least greatest $greatest status $status]
     }
-    return $limits
+    if {[dict size $table] == 0} {
+        error "sign-off table holds no row"
+    }
+    return $table
 }
 
-# row name against its label, from a configuration
-proc characteristics::read_labels {text} {
-    set labels {}
+# row name against its label and figure, from a configuration
+proc characteristics::read_rows {text} {
+    set rows {}
     set name ""
     foreach line [split $text \n] {
         if {[string match {\[\[*} $line]} {
             set name ""
         }
         regexp {^name = "(.*)"} $line -> name
-        if {$name ne "" && [regexp {^about = "(.*)"} $line -> about]} {
-            dict set labels $name $about
+        if {$name eq ""} {
+            continue
+        }
+        if {[regexp {^about = "(.*)"} $line -> about]} {
+            dict set rows $name about $about
+        }
+        if {[regexp {^figure = "(.*)"} $line -> figure]} {
+            dict set rows $name figure $figure
         }
     }
-    return $labels
+    return $rows
+}
+
+# corner name against its process, supply and temperature
+proc characteristics::read_corners {text} {
+    set corners {}
+    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
+        set body [string range $text [lindex $block 1]+1 end]
+        regexp {^(.*?)(\n\[|$)} $body -> body
+        set fields {}
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $body -> value]} {
+                error "a corner has no $key"
+            }
+            dict set fields $key $value
+        }
+        dict set corners [dict get $fields name] [dict remove $fields name]
+    }
+    if {![dict exists $corners tt]} {
+        error "no tt corner"
+    }
+    return $corners
 }
 
 # row -> where -> value, in the order of the file
@@ -165,44 +205,252 @@ proc characteristics::merge {rows} {
     return $merged
 }
 
-proc characteristics::write {spec split output} {
+# "a", "a and b", "a, b and c"
+proc characteristics::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# merged corners are named by what they share (process, or process and
+# supply) when they are every corner that shares it
+proc characteristics::relabel {names corners keys} {
+    set named [split [string map {", " ,} $names] ,]
+    set shared {}
+    foreach key $keys {
+        lappend shared [dict get $corners [lindex $named 0] $key]
+    }
+    set group {}
+    dict for {corner fields} $corners {
+        if {[lmap key $keys {dict get $fields $key}] eq $shared} {
+            lappend group $corner
+        }
+    }
+    if {[lsort $group] ne [lsort $named]} {
+        return $names
+    }
+    set label [lindex $shared 0]
+    if {"vdd" in $keys} {
+        append label ", [dict get $corners [lindex $named 0] vdd] V"
+    }
+    return $label
+}
+
+# where a value was taken, in words
+proc characteristics::place {where corners} {
+    set corner [lindex $where 0]
+    if {![dict exists $corners $corner]} {
+        error "unknown corner in \"$where\""
+    }
+    if {[llength $where] == 1} {
+        return $corner
+    }
+    if {[regexp {^\S+ sample ([0-9]+)$} $where -> sample]} {
+        return "$corner, sample $sample"
+    }
+    set vdd [dict get $corners $corner vdd]
+    set temp [dict get $corners $corner temp]
+    foreach item [lrange $where 1 end] {
+        if {![regexp {^(temp|vdd)=(-?[0-9.]+)$} $item -> key value]} {
+            error "unparsed place \"$where\""
+        }
+        set $key [format %g $value]
+    }
+    return "[dict get $corners $corner process], $vdd V, $temp C"
+}
+
+# the runs behind a row, in words, from the places of its values
+proc characteristics::conditions {wheres corners} {
+    set used {}
+    set processes {}
+    set temps {}
+    set supplies {}
+    set sampled 0
+    foreach where $wheres {
+        set corner [lindex $where 0]
+        if {![dict exists $corners $corner]} {
+            error "unknown corner in \"$where\""
+        }
+        if {$corner ni $used} {
+            lappend used $corner
+        }
+        set process [dict get $corners $corner process]
+        if {$process ni $processes} {
+            lappend processes $process
+        }
+        if {[regexp { sample [0-9]+$} $where]} {
+            set sampled 1
+        }
+        if {[regexp {temp=(-?[0-9.]+)} $where -> temp] && [format %g $temp] ni $temps} {
+            lappend temps [format %g $temp]
+        }
+        if {[regexp {vdd=([0-9.]+)} $where -> vdd] && [format %g $vdd] ni $supplies} {
+            lappend supplies [format %g $vdd]
+        }
+    }
+    if {[llength $used] == 0} {
+        error "no value"
+    }
+    set at [words $used]
+    if {[lsort $used] eq [lsort [dict keys $corners]]} {
+        set at "every corner"
+    }
+    if {[llength $supplies]} {
+        return "[words $processes] at [words $supplies] V and [words $temps] C"
+    }
+    if {[llength $temps]} {
+        return "[words $temps] C at $at"
+    }
+    if {$sampled} {
+        return "mismatch samples at $at"
+    }
+    return $at
+}
+
+# the value at tt and its own temperature, or "" where there is none
+proc characteristics::typical {wheres corners} {
+    set temp [dict get $corners tt temp]
+    dict for {where value} $wheres {
+        if {[lindex $where 0] ne "tt" || [regexp { sample } $where]} {
+            continue
+        }
+        if {[regexp {temp=(-?[0-9.]+)} $where -> own] && $own != $temp} {
+            continue
+        }
+        return $value
+    }
+    return ""
+}
+
+# a row's netlist, from the cells that its runs simulated
+proc characteristics::netlist {run bench} {
+    set netlists [glob -nocomplain [file join $run spec $bench * cells.spice]]
+    if {[llength $netlists] == 0} {
+        error "no netlist in the runs of $bench"
+    }
+    set kind "extracted core"
+    if {![runs::extracted $run $bench]} {
+        set kind schematic
+    }
+    if {$bench eq "model"} {
+        return "model against the $kind"
+    }
+    return $kind
+}
+
+proc characteristics::markdown {header rows} {
+    set text "| [join $header { | }] |\n|[string repeat ---| [llength $header]]\n"
+    foreach row $rows {
+        append text "| [join $row { | }] |\n"
+    }
+    return $text
+}
+
+# replaces the lines between the results markers of a text
+proc characteristics::splice {text block} {
+    variable begin
+    variable end
+    set first [string first $begin\n $text]
+    set last [string first \n$end $text]
+    if {$first < 0 || $last < $first} {
+        error "no results markers"
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin]}]]
+    return "$head$block[string range $text [expr {$last + 1}] end]"
+}
+
+proc characteristics::write {spec split output readme} {
     variable corners
-    set limits [read_limits [measure::read_text [file join $spec table.md]]]
-    set labels [dict merge [read_labels [measure::read_text signoff/saitrak.limits.toml]] [read_labels [measure::read_text signoff/saitrak.toml]]]
+    set run [file dirname $spec]
+    set table [read_table [measure::read_text [file join $spec table.md]]]
+    set limits [measure::read_text signoff/saitrak.limits.toml]
+    set configuration [measure::read_text signoff/saitrak.toml]
+    set described [dict merge [read_rows $limits] [read_rows $configuration]]
+    set places [read_corners $limits]
     set values [read_values [measure::read_text [file join $spec values.csv]]]
     set currents [read_split [measure::read_text $split]]
+    if {[lsort $corners] ne [lsort [dict keys $places]]} {
+        error "the corners of the limits are not [join $corners {, }]"
+    }
 
     set single {}
+    set fixed {}
     set agreement {}
     set sampled {}
     set swept {}
+    set summary {}
+    set results {}
     dict for {row wheres} $values {
-        if {![dict exists $labels $row]} {
-            error "no label for row $row"
+        if {![dict exists $described $row about] || ![dict exists $described $row figure]} {
+            error "no label or figure for row $row"
         }
-        set about [dict get $labels $row]
-        if {![dict exists $limits $about]} {
+        set about [dict get $described $row about]
+        if {![dict exists $table $about]} {
             error "row $row is not in the sign-off table"
         }
-        lassign [dict get $limits $about] limit unit
+        set judged [dict get $table $about]
+        set unit [dict get $judged unit]
+        set limit [dict get $judged limit]
         if {$limit ne "no limit"} {
             set limit [string trim "$limit $unit"]
         }
+        foreach name {worst least greatest} {
+            if {![string is double -strict [dict get $judged $name]]} {
+                error "row $row has no $name in the sign-off table"
+            }
+        }
+        set bench [lindex [split [dict get $described $row figure] .] 0]
+        set origin [netlist $run $bench]
+        set condition [conditions [dict keys $wheres] $places]
+        set nominal [typical $wheres $places]
+        if {$nominal ne ""} {
+            set nominal [figure $nominal]
+        }
+        set parameter $about
+        if {$unit ne ""} {
+            append parameter " ($unit)"
+        }
+        lappend summary [list $parameter [figure [dict get $judged least]] $nominal \
+            [figure [dict get $judged greatest]] [dict get $judged limit] $condition $origin]
+        # a row with no limit has no worst, so its range stands in
+        set worst [string trim "[figure [dict get $judged worst]] $unit"]
+        set where [place [dict get $judged where] $places]
+        if {$limit eq "no limit"} {
+            set worst [string trim "[figure [dict get $judged least]] to [figure [dict get $judged greatest]] $unit"]
+            set where ""
+        }
+        set at_tt [expr {$nominal eq "" ? "" : [string trim "$nominal $unit"]}]
+        set samples [dict values [dict filter $wheres key {tt sample *}]]
+        if {$nominal eq "" && [llength $samples]} {
+            lassign [span $samples] least greatest
+            set at_tt [string trim "[figure $least] to [figure $greatest] $unit"]
+        }
+        lappend results [list $about $worst $where $at_tt $limit $origin]
+
         set entry [list $row $about $limit $unit]
         set keys [dict keys $wheres]
         if {$row eq "model_hp_agreement"} {
             set agreement $entry
-        } elseif {[lsearch -glob $keys {* sample *}] >= 0} {
+        } elseif {[lsearch -regexp $keys { sample }] >= 0} {
             lappend sampled $entry
-        } elseif {[lsearch -glob $keys {* temp=*}] >= 0 && [lsearch -glob $keys {* vdd=*}] < 0} {
+        } elseif {[lsearch -glob $keys {* vdd=*}] >= 0} {
+            lappend fixed $entry
+        } elseif {[lsearch -glob $keys {* temp=*}] >= 0} {
             lappend swept $entry
         } else {
             lappend single $entry
         }
     }
 
-    set text ".. typed out by flow/characteristics.tcl from the values of the last\n"
-    append text "   `signoff run signoff/saitrak.toml`; edit the script, not this file\n\n"
+    set text ".. typed out by flow/characteristics.tcl (make characteristics) from the\n"
+    append text "   values of the last `signoff run signoff/saitrak.toml`; edit the script,\n"
+    append text "   not this file\n\n"
+
+    append text [heading "Summary"]
+    append text "Least, typical (tt) and greatest value of every row over the runs that\n"
+    append text "its conditions name.\n\n"
+    append text [table {Parameter Min Typical Max Limit Conditions Source} $summary]
 
     # rows taken once at each corner
     append text [heading "Figures at each corner"]
@@ -212,10 +460,8 @@ proc characteristics::write {spec split output} {
         set line [list $about $limit]
         foreach corner $corners {
             set cell "not run"
-            dict for {where value} [dict get $values $row] {
-                if {$where eq $corner || [string match "$corner temp=*" $where]} {
-                    set cell [figure $value]
-                }
+            if {[dict exists $values $row $corner]} {
+                set cell [figure [dict get $values $row $corner]]
             }
             lappend line $cell
         }
@@ -223,18 +469,56 @@ proc characteristics::write {spec split output} {
     }
     append text [table [concat {Row Limit} $corners] $rows]
 
+    # a row held at one supply and temperature runs each process once, so
+    # corners of the same process share a column
+    set processes {}
+    foreach corner $corners {
+        set process [dict get $places $corner process]
+        if {$process ni $processes} {
+            lappend processes $process
+        }
+    }
+    foreach entry $fixed {
+        lassign $entry row about limit
+        set found {}
+        dict for {where value} [dict get $values $row] {
+            dict lappend found [dict get $places [lindex $where 0] process] [figure $value]
+        }
+        set line [list $about $limit]
+        foreach process $processes {
+            lappend line [expr {[dict exists $found $process] ? [join [lsort -unique [dict get $found $process]] {, }] : "not run"}]
+        }
+        set condition [conditions [dict keys [dict get $values $row]] $places]
+        append text [heading [regsub {^.* at } $condition {At }]]
+        append text [table [concat {Row Limit} $processes] [list $line]]
+    }
+
     append text [heading "Mismatch"]
     set rows {}
     foreach entry $sampled {
         lassign $entry row about limit
-        set numbers [dict values [dict get $values $row]]
-        lassign [span $numbers] least greatest
-        lappend rows [list $about $limit [llength $numbers] "[figure $least] to [figure $greatest]"]
+        set line [list $about $limit]
+        foreach corner $corners {
+            set numbers {}
+            dict for {where value} [dict get $values $row] {
+                if {[regexp "^$corner sample \[0-9\]+$" $where]} {
+                    lappend numbers $value
+                }
+            }
+            if {[llength $numbers]} {
+                lassign [span $numbers] least greatest
+                lappend line "[figure $least] to [figure $greatest]"
+            } else {
+                lappend line "not run"
+            }
+        }
+        lappend rows $line
     }
-    append text [table {Row Limit Samples "Range at tt"} $rows]
+    append text [table [concat {Row Limit} $corners] $rows]
 
     # the corner's own temperature is replaced in these runs, so ss_cold and
-    # ss_hot (and ff_cold and ff_hot) run the same case and share a line
+    # ss_hot (and ff_cold and ff_hot) run the same case and share a line,
+    # named by process and supply
     append text [heading "Against temperature"]
     foreach entry $swept {
         lassign $entry row about limit unit
@@ -254,7 +538,8 @@ proc characteristics::write {spec split output} {
             }
             lappend rows $line
         }
-        append text [table [concat Corner [lmap temp $temps {string cat $temp " C"}]] [merge $rows]]
+        set rows [lmap line [merge $rows] {lreplace $line 0 0 [relabel [lindex $line 0] $places {process vdd}]}]
+        append text [table [concat {"Process, supply"} [lmap temp $temps {string cat $temp " C"}]] $rows]
     }
 
     # the model bench's runs, one folder for each corner and temperature
@@ -275,15 +560,16 @@ proc characteristics::write {spec split output} {
             error "no model run at $corner"
         }
         foreach temp [lsort -real [dict keys [dict get $runs $corner]]] {
-            set run [dict get $runs $corner $temp]
+            set figures [dict get $runs $corner $temp]
             set line [list $corner $temp]
             foreach {name scale} {model_f_hp_hz 1 transistor_f_hp_hz 1 hp_error_pct 1 model_gain_1k_db 1
                     transistor_gain_1k_db 1 model_f_lp_hz 1e-3 transistor_f_lp_hz 1e-3 model_noise_uvrms 1} {
-                lappend line [figure [expr {[dict get $run $name]*$scale}]]
+                lappend line [figure [expr {[dict get $figures $name]*$scale}]]
             }
             lappend rows $line
         }
     }
+    set rows [lmap line [merge $rows] {lreplace $line 0 0 [relabel [lindex $line 0] $places {process vdd}]}]
     lassign $agreement row about limit
     append text "hp_error_pct is the row \"$about\"\n"
     append text "($limit), the difference of the two high-pass corners over the\n"
@@ -291,9 +577,9 @@ proc characteristics::write {spec split output} {
     append text "testbench on parameters from block runs, and the transistors' from the\n"
     append text "channel's ac, both on the extracted core. The model's noise is input-referred\n"
     append text "over 200 Hz to 10 kHz, and the transistors' is the noise row above.\n\n"
-    append text [table {Corner "Temp (C)" "Model f_hp (Hz)" "Transistors f_hp (Hz)" hp_error_pct
+    append text [table {"Process, supply" "Temp (C)" "Model f_hp (Hz)" "Transistors f_hp (Hz)" hp_error_pct
         "Model gain (dB)" "Transistors gain (dB)" "Model f_lp (kHz)" "Transistors f_lp (kHz)"
-        "Model noise (uVrms)"} [merge $rows]]
+        "Model noise (uVrms)"} $rows]
 
     # operating point figures that the ac bench prints beside its rows
     append text [heading "Voltages at the operating point"]
@@ -320,7 +606,8 @@ proc characteristics::write {spec split output} {
         }
         lappend rows [concat [list $corner] [dict values [dict get $currents $corner]]]
     }
-    append text [table [concat {"Corner (1.8 V, 27 C)"} [lmap block $blocks {string cat $block " (uA)"}]] [merge $rows]]
+    set rows [lmap line [merge $rows] {lreplace $line 0 0 [relabel [lindex $line 0] $places {process}]}]
+    append text [table [concat {"Process (1.8 V, 27 C)"} [lmap block $blocks {string cat $block " (uA)"}]] $rows]
 
     set noise [dict get $values noise tt]
     set bandwidth [expr {10e3 - 200}]
@@ -335,16 +622,22 @@ proc characteristics::write {spec split output} {
     append text "noise ([figure $noise] uVrms), U_T and kT at 27 C, and BW = 9.8 kHz, the band\n"
     append text "over which the noise row integrates.\n"
 
+    set block [markdown {Row Worst "Worst at" tt Limit Source} $results]
+    set updated [splice [measure::read_text $readme] $block]
+
     set handle [open $output w]
     puts -nonewline $handle $text
+    close $handle
+    set handle [open $readme w]
+    puts -nonewline $handle $updated
     close $handle
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv spec split output
-    if {$spec eq "" || $split eq "" || $output eq ""} {
-        puts stderr "usage: characteristics.tcl SPEC_DIR SPLIT OUTPUT.rst"
+    lassign $argv spec split output readme
+    if {$spec eq "" || $split eq "" || $output eq "" || $readme eq ""} {
+        puts stderr "usage: characteristics.tcl SPEC_DIR SPLIT OUTPUT.rst README.md"
         exit 2
     }
-    characteristics::write $spec $split $output
+    characteristics::write $spec $split $output $readme
 }

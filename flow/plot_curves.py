@@ -16,7 +16,7 @@ def rows(path):
                 yield fields
 
 
-figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+figure, axes = plt.subplots(figsize=(7, 3.6), dpi=100)
 
 if kind == "response":
     curves = {}
@@ -28,11 +28,19 @@ if kind == "response":
         sys.exit(f"plot_curves: no rows in {data}")
     for corner, (frequencies, gains) in curves.items():
         axes.semilogx(frequencies, gains, label=corner, linewidth=1.2)
-    axes.set_xlim(1e-2, 1e7)
-    axes.set_ylim(-60, 45)
+
+    # limits of the gain, high-pass and low-pass rows
+    axes.axhspan(39, 41, color="0.85", zorder=0, label="gain 39 to 41 dB")
+    axes.axvline(150, color="0.3", linestyle="--", linewidth=0.8, label="high-pass 150 and 450 Hz")
+    axes.axvline(450, color="0.3", linestyle="--", linewidth=0.8)
+    axes.axvline(8e3, color="0.3", linestyle=":", linewidth=0.8, label="low-pass 8 kHz or more")
+
+    axes.set_xlim(10, 1e6)
+    axes.set_ylim(0, 45)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.legend(title="extracted core", fontsize=8, title_fontsize=8, loc="lower center")
+    axes.legend(title="extracted core", fontsize=7, title_fontsize=7, loc="upper left",
+                bbox_to_anchor=(1.01, 1), borderaxespad=0)
 
 elif kind == "corner_temperature":
     curves = {}

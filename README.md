@@ -21,27 +21,40 @@ The corner is set by a pseudo-resistor chain across C2 whose gates track their o
 
 ## Results
 
-`signoff run signoff/saitrak.toml` judges every row below at the five corners of the locked limits (tt, ss and ff at 0 and 70 C, 1.62 and 1.98 V), with the ota, pseudo_resistor and replica_bias simulated from their extracted layout and the other cells from their schematics, at trim code 4 with a 2 pF load. Every row is met at every corner and sample, and the last run ends SIGNOFF PASS. The figures themselves, at each corner and over mismatch and temperature, are in the datasheet, section Electrical characteristics, typed out from that run by `make characteristics`.
+`signoff run signoff/saitrak.toml` judges every row below at the five corners of the locked limits (tt, ss and ff at 0 and 70 C, 1.62 and 1.98 V), with the ota, pseudo_resistor and replica_bias simulated from their extracted layout and the other cells from their schematics, at trim code 4 with a 2 pF load. Each row gives the value nearest its limit over every corner and sample with the run where it was taken, and the value at tt. The datasheet, section Electrical characteristics, gives every corner, the mismatch ranges and the runs against temperature. Both tables are typed out by `make characteristics` from the values of the same sign-off run.
 
-| Row | Limit | Bench |
-|---|---|---|
-| Midband gain at 1 kHz | 39 to 41 dB | ac |
-| High-pass -3 dB corner, and over 20 mismatch samples | 150 to 450 Hz | ac |
-| Low-pass -3 dB corner | at least 8 kHz | ac |
-| Input-referred noise, 200 Hz to 10 kHz | at most 6 uVrms | noise |
-| THD at 1 kHz, 2 mVpp input | at most 1 % | tran |
-| Transient gain at 1 kHz | 39 to 41 dB | tran |
-| OTA and buffer loop phase margins, with settle low and high | at least 55 deg | loop |
-| Replica loop phase margin in the channel, codes 4, 0, 7 | at least 55 deg | replica_loop |
-| Midpoint loop return ratio, codes 4, 0, 7 | at most 0.5 | midpoint |
-| Out outside 10 mV after a 1 ms settle pulse while running, and over 20 mismatch samples | at most 1 ms | release |
-| Supply current at 1.8 V, 27 C | at most 15 uA | supply |
-| Start-up after the supply ramp, and over 20 mismatch samples | at most 10 ms | startup |
-| Model high-pass corner against the transistors, at 0, 27 and 70 C | at most 10 % | model |
-| High-pass corner after trim (stretch) | 200 to 320 Hz | trim |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | psrr |
+<!-- results: typed out by flow/characteristics.tcl (make characteristics) from the last signoff run of signoff/saitrak.toml; edit the script, not this table -->
+| Row | Worst | Worst at | tt | Limit | Source |
+|---|---|---|---|---|---|
+| Midband gain at 1 kHz | 40.18 dB | ss_cold | 40.07 dB | at least 39, at most 41 dB | extracted core |
+| High-pass -3 dB corner | 198.8 Hz | ss_hot | 246.8 Hz | at least 150, at most 450 Hz | extracted core |
+| Low-pass -3 dB corner | 25522 Hz | ss_hot | 26270 Hz | at least 8000 Hz | extracted core |
+| Input-referred noise, 200 Hz to 10 kHz | 4.728 uVrms | ff_hot | 4.219 uVrms | at most 6 uVrms | extracted core |
+| THD at 1 kHz, 2 mVpp input | 0.7679 % | ss_cold | 0.6429 % | at most 1 % | extracted core |
+| Phase margin of the OTA loop | 86.23 deg | ss_hot | 86.6 deg | at least 55 deg | extracted core |
+| Phase margin of the buffer loop | 95.61 deg | ff_hot | 106 deg | at least 55 deg | extracted core |
+| Supply current at 1.8 V and 27 C | 13.22 uA | ff, 1.8 V, 27 C | 13.2 uA | at most 15 uA | extracted core |
+| Transient gain of the whole channel at 1 kHz, typical corner | 40.15 dB | tt | 40.15 dB | at least 39, at most 41 dB | extracted core |
+| Transient gain of the whole channel at 1 kHz | 40.21 dB | ss_cold | 40.15 dB | at least 39, at most 41 dB | extracted core |
+| Output within 10 mV of its final level after the supply ramp | 4.59 ms | ff_hot | 2.04 ms | at most 10 ms | extracted core |
+| High-pass corner after trim | 238.1 Hz | ff_cold | 246.8 Hz | at least 200, at most 320 Hz | extracted core |
+| Input-referred supply rejection at 1 kHz | 81.28 dB | ff_hot | 82.83 dB | at least 40 dB | extracted core |
+| Phase margin of the OTA loop while settle is high and the reset switch ties x to out | 59.87 deg | ss_cold | 62.98 deg | at least 55 deg | extracted core |
+| Phase margin of the buffer loop while settle is high | 79.7 deg | ff_hot | 91.37 deg | at least 55 deg | extracted core |
+| Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point | 0 ms | tt | 0 ms | at most 1 ms | extracted core |
+| Highest return ratio of either midpoint loop, broken at its level shifter input | 0.409 | ff_hot | 0.322 | at most 0.5 | extracted core |
+| Phase margin of the replica loop in the channel, trim code 4 | 99.52 deg | ff_cold | 100.1 deg | at least 55 deg | extracted core |
+| Phase margin of the replica loop, trim code 0 | 99.49 deg | ff_cold | 99.76 deg | at least 55 deg | extracted core |
+| Phase margin of the replica loop, trim code 7 | 99.87 deg | ff_cold | 100.6 deg | at least 55 deg | extracted core |
+| High-pass -3 dB corner, 20 mismatch samples at every corner | 179.3 Hz | tt, sample 10 | 179.3 to 325.3 Hz | at least 150, at most 450 Hz | extracted core |
+| Start-up after the supply ramp, 20 mismatch samples | 2.14 ms | tt | 1.99 to 2.14 ms | at most 10 ms | extracted core |
+| Settle release, 20 mismatch samples | 0 ms | tt | 0 to 0 ms | at most 1 ms | extracted core |
+| High-pass corner with the pseudo-resistor gate at a fixed voltage | 3.357 to 6878 Hz |  | 251 Hz | no limit | extracted core |
+| High-pass corner with the replica-biased gate, same runs | 189.9 to 281.4 Hz |  | 235.2 Hz | no limit | extracted core |
+| High-pass corner of the model against the transistors | 1.185 % | ss, 1.62 V, 27 C | 1.116 % | at most 10 % | model against the extracted core |
+<!-- end of results -->
 
-The datasheet also gives the fixed-gate corner beside the replica-biased one from 0 to 70 C, the supply current by block, the noise efficiency factor, the model against the transistors, the trim table and the area. The Distortion records (`make thd`), the Artifact records (`make artifact`) and the Model records (`make records-model`) are run outside CI and gate nothing. The block benches and the channel's ac, tran, noise and loop benches were also run at four crossings of the specification's ranges outside sign-off (`make crossings`), with every row met, and Crossings keeps the figures.
+The high-pass after trim and the supply rejection are stretch rows, and the two fixed-gate rows are recorded with no limit. The datasheet also gives the fixed-gate corner beside the replica-biased one from 0 to 70 C, the supply current by block, the noise efficiency factor, the model against the transistors, the trim table and the area. The Distortion records (`make thd`), the Artifact records (`make artifact`) and the Model records (`make records-model`) are run outside CI and gate nothing. The block benches and the channel's ac, tran, noise and loop benches were also run at four crossings of the specification's ranges outside sign-off (`make crossings`), with every row met, and Crossings keeps the figures.
 
 ## Layout
 
@@ -56,7 +69,7 @@ The core is drawn in Magic from one short Tcl script a cell under layout/ (`make
 The channel follows the Saitrak architecture with the changes below. Each was found by simulation and is described in Design failures, and the first two are taken up in Design review.
 
 - While settle is high, settle_switch ties x to out and the OTA runs at unity feedback, which holds x at vfilt plus the OTA's own offset and empties C2. The reference filter's short opens first when settle falls, and the x to out switch follows a few microseconds later, so out starts from its operating point. The chain gates are no longer pulled down. A second switch on the same gate loads out with gate capacitance during the pulse, for the unity loop's margin. Chain wells and settle explains the sequence.
-- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, 70 to 90 mV above their midpoint, rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. A 3 um MIM from each midpoint to vss holds the midpoint loop's return ratio under 0.5.
+- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, a little above their midpoint (Chain wells and settle gives the lift), rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. A 3 um MIM from each midpoint to vss holds the midpoint loop's return ratio under 0.5.
 - The replica loop crosses over at 120 to 280 Hz, below the signal band, because with a faster loop the channel noise of its picoamp and nanoamp devices reached the chain gates.
 - I_F0 is about 37 pA, not 27 pA, because the kit's effective factor in R = 4 UT/(k I_F) is about 0.9, not the 1.25 that the architecture assumed (Design failures, Replica current above the plan).
 
@@ -73,19 +86,21 @@ The datasheet, section Pins, lists the pins with the settle timing that the chip
 The tools are xschem, ngspice, Magic, netgen, KLayout, Verilator with g++, Tcl and `signoff`, the project's sign-off command, which must be on PATH. The kit is found through PDK_ROOT (default /opt/pdk).
 
 ```
-make sim        # netlists the leaf cells and runs every bench once at tt (CORNER=ss_cold for another)
+make sim        # draws the core, builds the model and runs every bench once at tt
 make layout     # draws the core cells into build/layout/
 make test       # the project's own tests, then signoff run on every configuration
 make crossings  # block and channel benches at the crossings, outside sign-off
 make thd        # THD against amplitude and frequency at tt and ss_cold, outside sign-off
-make characteristics  # the datasheet's tables from the last signoff run of the channel
+make characteristics  # the datasheet's tables and the results above, from the last signoff run of the channel
 make plots      # the datasheet's plots in doc/ (response, corner against temperature, noise density, THD, layout)
 make model      # builds the real-number model's testbench (Verilator)
 make artifact   # the artifact records at tt and the worst corner, outside sign-off
 make records-model  # the model's long noise spectrum and the trim table, outside sign-off
 ```
 
-`make sim` prints each bench's figures and the rows they meet or miss. `make test` builds the model's testbench, runs the project's tests (tests/run.tcl), then `signoff run` on signoff/saitrak.toml and on each drawn cell's configuration, and ends with the pending list and the count of the project's own tests. Only a run whose last signoff line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
+`make sim` netlists the leaf cells, draws the core and builds the model's testbench, then runs every bench of signoff/saitrak.toml once at one corner, four benches at a time with `signoff sim -j 2` each. `CORNER=ss_cold` picks another corner of the locked limits, and `SAMPLES=20` adds 20 fixed-seed mismatch samples to the rows that have them. It prints each bench's figures and the rows they meet or miss, and ends with one line that counts the rows met and missed and the benches that failed. A bench that exits with an error, or prints no row (no figure, for the chain bench, which has no row), counts as failed. Each bench keeps its runs and its printout (sim.log) in build/sim/BENCH/. From a fresh clone, `make sim` took 1 min 57 s (7.5 CPU minutes) at tt on 8 cores that other jobs were also using.
+
+`make test` builds the model's testbench, runs the project's tests (tests/run.tcl), then `signoff run` on signoff/saitrak.toml and on each drawn cell's configuration, and ends with the pending list and the count of the project's own tests. Only a run whose last signoff line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
 ## Layout of the repository
 
