@@ -23,7 +23,7 @@ C {ipin.sym} -240 0 0 0 {name=p11 lab=gate}
 C {iopin.sym} -240 30 0 0 {name=p12 lab=mid}
 C {ipin.sym} -240 60 0 0 {name=p13 lab=well}
 C {iopin.sym} -240 90 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CM model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 1 {name=p15 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 0 280 0 1 {name=p16 sig_type=std_logic lab=vss}
 T {~20 fF to vss holds the midpoint loop return ratio under 0.5: gate and well both follow mid, and the inner nodes carry them onto it} 80 240 0 0 0.2 0.2 {}
