@@ -328,3 +328,50 @@ testbench's bands, twenty a decade. The last band lay at 19.95 kHz, so the first
 `make records-model` stopped with "spectrum does not reach 20000 Hz". The
 testbench now writes one more band, at 22.4 kHz, and the records read 37.7
 nV/rtHz at 20 kHz (model records, tt, 27 C).
+
+Shifter area against tracking speed
+-----------------------------------
+
+The first resize of the level shifters for the corner's spread kept their
+currents and grew every device (followers 16/20 in two fingers, diodes 64/16,
+taps 48/20, follower sources 180/6) with a 4 um midpoint MIM. On the chain
+bench it brought the corner's sigma from 14 % to 5.1 % (100 samples at tt), but
+the channel then gave 1.52 % THD at ss_cold, a midpoint return ratio of 0.78 at
+ff_hot and no start-up at ss_cold and ss_hot, because out's mean under the tone
+drifted with the second harmonic (signoff sim on the schematic, scratch runs).
+Larger devices at the same nanoamps slow the shifter nodes, so each gate lags
+its midpoint, and a large follower's gate, bootstrapped by its own source,
+feeds the midpoint loop. Growing only the diodes, taps and sources at the same
+W/L also gave 1.01 % THD at ss_cold. The follower and its source are now
+scaled in current with their area (W/L four times, area four times), which
+keeps every shifter node as fast as before, and the diodes and taps keep their
+sizes. The corner's sigma is then 6.5 % on the chain bench (100 samples) and
+THD 0.68 to 0.79 %.
+
+Replica loop range
+------------------
+
+A follower of W/L 0.3 with diodes of W/L 4 needed more tap current than the
+replica loop's control branch can give, so the loop ran to its end: the
+replica loop bench found no unity crossing and the corner fell to 116 Hz at
+ss_hot (scratch run). Followers and diodes of standard threshold did the same
+(replica drain at 0.48 V below vmid, 78 Hz at ss_hot). The shifter ratios now
+stay as they were, with the follower density unchanged, and the tap current
+stays inside the loop's range at every corner.
+
+Model bins for long lvt devices
+-------------------------------
+
+pfet_01v8_lvt and the other 1.8 V devices of the kit have no model bin above
+L = 20 um, and ngspice stops with "could not find a valid modelname" for a
+follower of L = 24 um. Long devices are therefore at most 20 um, with more
+width or fingers for area.
+
+Dummy gates on the chain row
+----------------------------
+
+Dummy end units with their gates on the well and both diffusions on the shared
+stripe failed LVS (six devices in the layout, four in the schematic), because
+the sign-off's LVS drops only dummies whose source, drain and gate sit on one
+net. Their gates now sit on the shared stripe, which still leaves them without
+channel current.
