@@ -17,3 +17,48 @@ proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
+
+# chain row: four pfet_01v8_lvt units W 2.25 L 11.25 at a pitch of L + 0.29, so that
+# neighbours share the stripes at x + (-2 .. 2) pitch, with a dummy unit at each end,
+# the gate bar along the top and the well tap along the bottom.
+# With botc 0 the kit shifts the unit down, so its diffusion runs from y - 1.305 to y + 0.945.
+proc chain_row {parent x y} {
+    set unit ${parent}_chain_unit
+    load $unit -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] {w 2.25 l 11.25 nf 1 guard 0 botc 0}]
+    load $parent
+
+    set pitch [expr {11.25 + 0.29}]
+    foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+        place $unit [expr {$x + $k * $pitch}] $y
+    }
+
+    # gates joined on the top contacts
+    set gate_end [expr {1.5 * $pitch + 5.605}]
+    paint_box metal1 [expr {$x - $gate_end}] [expr {$y + 1.15}] [expr {$x + $gate_end}] [expr {$y + 1.38}]
+
+    # tap along the whole bottom edge
+    # A tap at one end leaves the middle stripes beyond the 15 um latch-up distance (LU.3),
+    # so the units drop their bottom gate contacts and the tap runs the whole row.
+    set tap_end [expr {3 * $pitch + 0.145}]
+    paint_box nwell [expr {$x - $tap_end - 0.18}] [expr {$y - 2.045}] [expr {$x + $tap_end + 0.18}] [expr {$y + 1.445}]
+    paint_box nsubdiff [expr {$x - $tap_end}] [expr {$y - 1.865}] [expr {$x + $tap_end}] [expr {$y - 1.575}]
+    paint_box nsubdiffcont [expr {$x - $tap_end + 0.12}] [expr {$y - 1.805}] [expr {$x + $tap_end - 0.12}] [expr {$y - 1.635}]
+    paint_box locali [expr {$x - $tap_end + 0.04}] [expr {$y - 1.805}] [expr {$x + $tap_end - 0.04}] [expr {$y - 1.635}]
+    paint_box viali [expr {$x - $tap_end + 0.12}] [expr {$y - 1.805}] [expr {$x + $tap_end - 0.12}] [expr {$y - 1.635}]
+    paint_box metal1 [expr {$x - $tap_end + 0.06}] [expr {$y - 1.835}] [expr {$x + $tap_end - 0.06}] [expr {$y - 1.605}]
+
+    # dummies with drain, source and gate on the stripe they share
+    # A dummy beside a picoamp stripe must carry no current, so neither diffusion may
+    # leave that stripe. The gate goes on it too, since LVS drops only a dummy whose
+    # three terminals are on one net.
+    foreach sign {-1 1} {
+        set shared [expr {$x + $sign * 2 * $pitch}]
+        set outer [expr {$x + $sign * 3 * $pitch}]
+        set gate [expr {$x + $sign * 2.5 * $pitch}]
+        paint_box metal1 [expr {min($shared, $outer) - 0.115}] [expr {$y - 0.3}] [expr {max($shared, $outer) + 0.115}] [expr {$y - 0.07}]
+        paint_box metal1 [expr {min($gate, $outer)}] [expr {$y + 1.15}] [expr {max($gate, $outer)}] [expr {$y + 1.38}]
+        paint_box metal1 [expr {$outer - 0.115}] [expr {$y + 0.5}] [expr {$outer + 0.115}] [expr {$y + 1.38}]
+    }
+}

@@ -88,24 +88,32 @@ proc fingers {kind x y width length nets buses gate {dummies {}}} {
     }
 }
 
-proc bus_levels {base nets} {
+# a "-" in nets is a vss shield from x left to the channel
+proc bus_levels {base nets {left 0}} {
     set levels {}
     foreach net $nets {
-        dict set levels $net $base
+        if {$net eq "-"} {
+            attach vss $base $left
+        } else {
+            dict set levels $net $base
+        }
         set base [expr {$base + 0.6}]
     }
     return $levels
 }
 
-# horizontal tap strip with its own bus at its right end
-proc tap_strip {type x1 x2 y net} {
+# horizontal tap strip with its own bus at its right end, or with none
+# where a stripe of the same net is run down onto it
+proc tap_strip {type x1 x2 y net {bus 1}} {
     paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
     paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-    via via1 [expr {$x2 - 0.4}] $y
-    attach $net $y [expr {$x2 - 0.4}]
+    if {$bus} {
+        via via1 [expr {$x2 - 0.4}] $y
+        attach $net $y [expr {$x2 - 0.4}]
+    }
 }
 
 # vertical tap beside the devices of a well, taken down to its bus
@@ -134,70 +142,95 @@ proc well {} {
 }
 set wells {}
 
-# switches and the control mirror
-tap_strip p 0.5 122 0.5 vss
-set levels [bus_levels 1.1 {vss gate0 gate1 gate2 control sum trim_drain0 trim_drain1 trim_drain2}]
-set bottom 6.35
-foreach {x nets width} {8.5 {gate0 vss} 8 26 {gate1 vss} 8 43.5 {control vss} 6 61 {gate2 vss} 8} {
-    fingers nfet_01v8 $x [expr {$bottom + $width / 2.0}] $width 16 $nets $levels control
+set left 0.5
+set right 205.5
+set center 103.0
+
+# tap switches and the control diode, in two rows on the control gate
+# Each row holds two fingers of every tap, A B C below and C B A above at the same places,
+# so that the three taps share one centroid. The control diode takes the right ends.
+set y $left
+tap_strip p $left $right $y vss
+foreach nets {
+    {vss vss gate0 vss gate1 vss gate2 vss control vss vss}
+    {vss vss gate2 vss gate1 vss gate0 vss control control}
+} x [list $center [expr {$center - 20.29 / 2}]] {
+    set levels [bus_levels [expr {$y + 0.6}] {vss gate0 - gate1 - gate2 control} $left]
+    set bottom [expr {$y + 0.6 * 7 + 0.45}]
+    fingers nfet_01v8 $x [expr {$bottom + 6}] 12 20 $nets $levels control {left right}
+    set y [expr {$bottom + 12 + 0.275 + 0.66}]
+    tap_strip p $left $right $y vss
 }
+
+# divider diodes
+set levels [bus_levels [expr {$y + 0.6}] {vss sum} $left]
+set bottom [expr {$y + 0.6 * 2 + 0.45}]
+set nets {vss}
+for {set k 0} {$k < 6} {incr k} {lappend nets vss sum}
+lappend nets vss vss
+fingers nfet_01v8 $center [expr {$bottom + 1.5}] 3 12 $nets $levels sum {left right}
+set y [expr {$bottom + 3 + 0.275 + 0.66}]
+tap_strip p $left $right $y vss
+
+# series sink ending on drain, and the trim switches
+set levels [bus_levels [expr {$y + 0.6}] {vss - drain - sum trim_drain0 trim_drain1 trim_drain2} $left]
+set bottom [expr {$y + 0.6 * 8 + 0.45}]
+fingers nfet_01v8 60 [expr {$bottom + 1.5}] 3 12 {vss vss sink0 sink1 sink2 sink3 sink4 sink5 drain drain} $levels sum {left right}
 foreach k {0 1 2} {
-    fingers nfet_01v8 [expr {72.0 + 2 * $k}] [expr {$bottom + 0.6 * $k + 0.21}] 0.42 0.5 \
+    fingers nfet_01v8 [expr {130.0 + 2 * $k}] [expr {$bottom + 0.6 * $k + 0.21}] 0.42 0.5 \
         [list trim_drain$k sum] $levels trim$k
 }
-
-# divider diodes and the series sink, which ends on drain next to the channel
-tap_strip p 0.5 122 15.285 vss
-set nets {}
-for {set k 0} {$k < 10} {incr k} {lappend nets vss sum}
-lappend nets vss
-for {set k 0} {$k < 7} {incr k} {lappend nets sink$k}
-lappend nets drain
-fingers nfet_01v8 61 18.035 1 4 $nets [bus_levels 15.885 {vss sum drain}] sum
-tap_strip p 0.5 122 19.47 vss
+set y [expr {$bottom + 3 + 0.275 + 0.66}]
+tap_strip p $left $right $y vss
+set substrate $y
 
 # loop amplifier input pair well, tied to tail
-set levels [bus_levels 20.07 {vss tail control vmid drain well0}]
-set bottom 23.52
+set levels [bus_levels [expr {$y + 0.6}] {vss tail control - vmid - drain} $left]
+set bottom [expr {$y + 0.6 * 7 + 0.45}]
 tap_column 1.0 $bottom [expr {$bottom + 10}] tail [dict get $levels tail]
 fingers pfet_01v8_lvt 10.285 [expr {$bottom + 5}] 10 4 {tail vss tail vss tail} $levels vmid
 fingers pfet_01v8_lvt 21.945 [expr {$bottom + 0.25}] 0.5 4 {control tail} $levels drain
 tap_column 24.65 $bottom [expr {$bottom + 10}] tail [dict get $levels tail]
 well
 
-# replica unit: two chain units sharing the middle stripe, in a small well of its own
-set replica_x 38.7
-tap_column 26.6 $bottom [expr {$bottom + 2.25}] well0 [dict get $levels well0]
-foreach side {-1 1} {
-    device pfet_01v8_lvt [expr {$replica_x + $side * 5.77}] [expr {$bottom + 1.125}] {w 2.25 l 11.25 nf 1 guard 0 botc 0}
-}
-foreach {net stripe} [list vmid [expr {$replica_x - 11.54}] drain [expr {$replica_x + 11.54}]] {
+# replica: the chain row with its midpoint on vmid and both ends on drain
+# Each stripe leaves on a metal2 jumper over the well tap, then runs down to its bus.
+set replica_x 61.5
+set replica_y [expr {$bottom + 3.9}]
+set pitch [expr {11.25 + 0.29}]
+chain_row replica_bias $replica_x $replica_y
+foreach net {drain vmid drain} k {-2 0 2} {
+    set stripe [expr {$replica_x + $k * $pitch}]
+    set low [expr {$replica_y - 2.45}]
     set level [dict get $levels $net]
-    paint_box metal1 [expr {$stripe - 0.115}] $level [expr {$stripe + 0.115}] [expr {$bottom + 0.1}]
+    via via1 $stripe [expr {$replica_y - 0.6}]
+    paint_box metal2 [expr {$stripe - 0.16}] $low [expr {$stripe + 0.16}] [expr {$replica_y - 0.6}]
+    via via1 $stripe $low
+    paint_box metal1 [expr {$stripe - 0.115}] $level [expr {$stripe + 0.115}] $low
     via via1 $stripe $level
     attach $net $level $stripe
 }
-set pad [expr {$bottom + 2.25 + 0.32}]
-paint_box metal1 [expr {$replica_x - 5.77 - 5.605}] [expr {$pad - 0.115}] [expr {$replica_x + 5.77 + 5.605}] [expr {$pad + 0.115}]
-via via1 [expr {$replica_x + 5.77}] [expr {$pad + 0.06}]
-attach replica_gate [expr {$pad + 0.06}] [expr {$replica_x + 5.77}]
-tap_column 50.8 $bottom [expr {$bottom + 2.25}] well0 [dict get $levels well0]
-set replica_well [well]
+set tap_x [expr {$replica_x + 3 * $pitch - 0.2}]
+via via1 $tap_x [expr {$replica_y - 1.72}]
+attach well0 [expr {$replica_y - 1.72}] $tap_x
+set gate_x [expr {$replica_x + 1.5 * $pitch}]
+via via1 $gate_x [expr {$replica_y + 1.325}]
+attach replica_gate [expr {$replica_y + 1.325}] $gate_x
 
 # loop capacitor, bottom plate dropped onto the substrate tap bus below
-set cap_x 60.5
-set cap_y 27.6
+set cap_x 105.5
+set cap_y [expr {$bottom + 4.08}]
 device cap_mim_m3_1 $cap_x $cap_y {w 15 l 15} metal3
-paint_box metal3 [expr {$cap_x - 0.3}] [expr {19.47 - 0.25}] [expr {$cap_x + 0.3}] [expr {$cap_y - 7.5}]
-via via2 $cap_x 19.47
-attach vss 19.47 $cap_x
+paint_box metal3 [expr {$cap_x - 0.3}] [expr {$substrate - 0.25}] [expr {$cap_x + 0.3}] [expr {$cap_y - 7.5}]
+via via2 $cap_x $substrate
+attach vss $substrate $cap_x
 set cap_top [expr {$cap_y + 8.3}]
 paint_box metal4 [expr {$cap_x - 0.3}] [expr {$cap_y + 7.0}] [expr {$cap_x + 0.3}] [expr {$cap_top + 0.3}]
 
-# current mirror from ibias, all of it W 2 L 4 fingers in one well tied to vdd;
-# the trim pairs are spread through the input diodes, with dummies at the row ends
-set mirror_x 74.0
-set edges {0.5 147.5}
+# current mirror from ibias in one well tied to vdd: W 2 L 4 fingers with the trim
+# pairs spread through the input diodes, then the shifter sources, W 6 L 6
+# The sources run in three rows of 15 two-finger units, shifter (unit + row) mod 3,
+# so every column holds one unit of each and the three share one centroid.
 proc pairs {first pattern} {
     set nets [concat $first vdd]
     foreach unit [split $pattern ""] {
@@ -206,62 +239,108 @@ proc pairs {first pattern} {
     return $nets
 }
 set trims {vdd ibias sum trim_drain2 trim_drain1 trim_drain0}
-set y 35.7
-foreach {row order dummies} [list \
-    tap {} {} \
-    {vdd tail vdd tail vdd tail vdd tail vdd control vdd control vdd} {vdd tail control} {} \
-    [concat [pairs trim_drain0 III3IIIIIII2III] vdd] $trims right \
-    tap {} {} \
-    [concat vdd [pairs {} III1IIIIIIII3III] vdd] $trims {left right} \
-    [concat vdd [pairs {} III2IIIIIII3III] vdd] $trims {left right} \
-    tap {} {} \
-    [pairs {} [string repeat I 15]] {vdd up0} {} \
-    [pairs {} [string repeat I 15]] {vdd up1} {} \
-    tap {} {} \
-    [pairs {} [string repeat I 15]] {vdd up2} {} \
-    tap {} {} \
-] {
+set rows [list \
+    tap \
+    [list {vdd tail vdd tail vdd tail vdd tail vdd control vdd control vdd} {vdd tail control} {} 2 4] \
+    [list [concat [pairs trim_drain0 III3IIIIIII2III] vdd] $trims right 2 4] \
+    tap \
+    [list [concat vdd [pairs {} III1IIIIIIII3III] vdd] $trims {left right} 2 4] \
+    [list [concat vdd [pairs {} III2IIIIIII3III] vdd] $trims {left right} 2 4] \
+    tap]
+foreach row {0 1 2} {
+    set nets {vdd vdd}
+    for {set unit 0} {$unit < 15} {incr unit} {
+        lappend nets up[expr {($unit + $row) % 3}] vdd
+    }
+    lappend nets vdd
+    lappend rows [list $nets {vdd up0 up1 up2} {left right} 6 6] tap
+}
+set y [expr {$bottom + 12.18}]
+foreach row $rows {
     if {$row eq "tap"} {
-        tap_strip n {*}$edges $y vdd
-        lappend wells [list [expr {[lindex $edges 0] - 0.3}] [expr {$y - 0.325}] [expr {[lindex $edges 1] + 0.3}] [expr {$y + 0.325}]]
+        tap_strip n $left $right $y vdd
+        lappend wells [list [expr {$left - 0.3}] [expr {$y - 0.325}] [expr {$right + 0.3}] [expr {$y + 0.325}]]
         set y [expr {$y + 0.6}]
         continue
     }
-    # the shifter sources carry their own output net
-    if {[llength $order] == 2} {
-        set row [string map [list ibias [lindex $order 1]] $row]
-    }
+    lassign $row nets order dummies width length
     set levels [bus_levels $y $order]
-    set center [expr {$y + 0.6 * [llength $order] - 0.15 + 1.0}]
-    fingers pfet_01v8 $mirror_x $center 2 4 $row $levels ibias $dummies
-    set y [expr {$center + 1.0 + 0.32 + 0.06 + 0.6}]
+    set middle [expr {$y + 0.6 * [llength $order] - 0.15 + $width / 2.0}]
+    fingers pfet_01v8 $center $middle $width $length $nets $levels ibias $dummies
+    set y [expr {$middle + $width / 2.0 + 0.32 + 0.06 + 0.6}]
 }
-well
+set y [expr {[lindex [well] 3] + 1.5}]
 
-# level shifters, each an up well with MUP and MDOWN beside an output well with MOUT;
-# the MUP gates sit 0.6 apart so that their buses pass each other
-set base $y
-set levels [bus_levels $base {vss up0 well0 gate0 up1 well1 gate1 up2 well2 gate2}]
-set bottom [expr {$base + 5.85}]
-foreach k {0 1 2} gate {vmid mid1 mid2} {
-    set x [expr {48.8 * $k}]
-    tap_column [expr {$x + 0.5}] $bottom [expr {$bottom + 8}] up$k [dict get $levels up$k]
-    fingers pfet_01v8_lvt [expr {$x + 5.205}] [expr {$bottom + 0.6 * $k + 1.2}] 2.4 8 [list vss up$k] $levels $gate
-    fingers pfet_01v8_lvt [expr {$x + 18.475}] [expr {$bottom + 4}] 8 8 [list up$k well$k up$k] $levels diode
-    tap_column [expr {$x + 27.47}] $bottom [expr {$bottom + 8}] up$k [dict get $levels up$k]
-    well
-    tap_column [expr {$x + 29.39}] $bottom [expr {$bottom + 8}] well$k [dict get $levels well$k]
-    fingers pfet_01v8_lvt [expr {$x + 38.385}] [expr {$bottom + 4}] 8 8 [list well$k gate$k well$k] $levels diode
-    tap_column [expr {$x + 47.38}] $bottom [expr {$bottom + 8}] well$k [dict get $levels well$k]
-    well
+# level shifters: three rows of up wells (MUP, MDOWN) and three of output wells (MOUT)
+# The wells run A B, C C, B A by rows, so that the three shifters share one centroid,
+# and the right well of a row is the mirror image of the left. Each well has its tap
+# strip along the bottom, reached by one of its own stripes. The left MUP sits 1.2 higher
+# so that its gate bus passes the right one's with a vss shield between.
+set follower_gates {vmid mid1 mid2}
+foreach pair {{0 1} {2 2} {1 0}} {
+    lassign $pair first second
+    set tap [expr {$y + 0.5}]
+    set levels [bus_levels [expr {$tap + 0.6}] [list vss well$first up$first up$second well$second] $left]
+    set bottom [expr {$tap + 0.6 * 5 + 0.45}]
+    set top 0
+    foreach k $pair side {-1 1} x0 [list [expr {$center - 0.7 - 87.43}] [expr {$center + 0.7}]] {
+        set follower [expr {$side < 0 ? $x0 + 10.69 : $x0 + 87.43 - 10.69}]
+        set diode [expr {$side < 0 ? $x0 + 54.305 : $x0 + 87.43 - 54.305}]
+        set lift [expr {$side < 0 ? 1.2 : 0}]
+        set nets [list vss up$k]
+        if {$side > 0} {
+            set nets [lreverse $nets]
+        }
+        tap_strip n [expr {$x0 + 0.3}] [expr {$x0 + 87.13}] $tap up$k 0
+        lappend wells [list $x0 [expr {$tap - 0.325}] [expr {$x0 + 87.43}] [expr {$tap + 0.325}]]
+        fingers pfet_01v8_lvt $follower [expr {$bottom + $lift + 4}] 8 20 $nets $levels [lindex $follower_gates $k]
+        fingers pfet_01v8_lvt $diode [expr {$bottom + 4}] 8 16 [list well$k up$k well$k up$k well$k] $levels diode
+        set stripe [expr {$follower - $side * 10.145}]
+        paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels up$k]
+        set top [expr {max($top, [lindex [well] 3])}]
+        if {$side > 0} {
+            attach vss [expr {$bottom + 8.98}] [expr {$follower - 1}]
+        }
+    }
+    set y [expr {max($top, $bottom + 9.74) + 1.5}]
+}
+foreach pair {{0 1} {2 2} {1 0}} {
+    lassign $pair first second
+    set tap [expr {$y + 0.5}]
+    set levels [bus_levels [expr {$tap + 0.6}] [list gate$first well$first - gate$second well$second] $left]
+    set bottom [expr {$tap + 0.6 * 5 + 0.45}]
+    set top 0
+    foreach k $pair x0 [list [expr {$center - 0.7 - 66.25}] [expr {$center + 0.7}]] {
+        set x [expr {$x0 + 33.125}]
+        tap_strip n [expr {$x0 + 0.3}] [expr {$x0 + 65.95}] $tap well$k 0
+        lappend wells [list $x0 [expr {$tap - 0.325}] [expr {$x0 + 66.25}] [expr {$tap + 0.325}]]
+        fingers pfet_01v8_lvt $x [expr {$bottom + 4}] 8 16 [list gate$k well$k gate$k well$k gate$k] $levels diode
+        set stripe [expr {$x - 16.29}]
+        paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels well$k]
+        set top [expr {max($top, [lindex [well] 3])}]
+    }
+    set y [expr {$top + 1.5}]
 }
 
-# metal3 channel, one track for each net, each as long as its buses need
-set channel 149.5
-set order {vss vdd ibias sum trim_drain0 trim_drain1 trim_drain2 trim0 trim1 trim2 control tail vmid
-    well0 well1 well2 up0 up1 up2 gate0 gate1 gate2 mid1 mid2 replica_gate drain}
+# metal3 channel, one track for each net, each as long as its buses need, with
+# vss shields between the picoamp tracks that run from the bottom tap bus to the top
+set channel [expr {$right + 1.5}]
+set order {vdd ibias sum trim_drain0 trim_drain1 trim_drain2 trim0 trim1 trim2 control tail up0 up1 up2 vss
+    vmid - well0 - gate0 - mid1 - well1 - gate1 - mid2 - well2 - gate2 - replica_gate - drain -}
+set shields {}
+set index 0
 foreach net $order {
-    set track($net) [expr {$channel + [lsearch $order $net]}]
+    if {$net eq "-"} {
+        lappend shields [expr {$channel + $index}]
+    } else {
+        set track($net) [expr {$channel + $index}]
+    }
+    incr index
+}
+set order [lsearch -all -inline -not -exact $order -]
+foreach x $shields {
+    via via2 $x $left
+    attach vss $left $x
 }
 
 # top plate of the capacitor to the drain track on metal4
@@ -314,7 +393,11 @@ foreach net $order {
     }
 }
 
-puts "replica well: $replica_well"
+set summit [tcl::mathfunc::max {*}[concat {*}[lmap net $order {set reach($net)}]]]
+foreach x $shields {
+    paint_box metal3 [expr {$x - 0.25}] [expr {$left - 0.25}] [expr {$x + 0.25}] [expr {$summit + 0.25}]
+}
+
 select top cell
 puts "cell: [lmap value [box values] {expr {$value / 200.0}}]"
 gds write build/layout/replica_bias.gds
