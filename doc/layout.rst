@@ -32,8 +32,12 @@ configuration of kind analog with one row on the cell alone.
      - zero errors, match
 
 The figures come from `signoff run` on signoff/ota.toml,
-signoff/pseudo_resistor.toml and signoff/replica_bias.toml, each ending in
-SIGNOFF PASS. The cells' areas are given in the datasheet, section Area.
+signoff/pseudo_resistor.toml and signoff/replica_bias.toml. The first two end
+in SIGNOFF PASS. The replica is now two halves in parallel, and the bench reads
+the current of both, 73.2 pA at tt, 70.9 pA at ss_cold and 77.0 pA at ff_hot on
+the extracted layout, so replica_current misses its limit until the row is
+revised, while DRC and LVS pass. The cells' areas are given in the datasheet,
+section Area.
 
 Matching
 --------
@@ -48,15 +52,84 @@ ring and a middle tap strip on the tail. The nfet mirrors are single fingers in
 checkerboards (M3 with M5, M4 with M6), and the lvt output mirror runs ABBAAB.
 The tail units surround the bias diode in one row.
 
-The chain units and the replica unit are drawn with the same call
-(pfet_01v8_lvt, W 2.25, L 11.25, one finger, no guard ring, no bottom gate
-contact), unrotated, in a row along x at a pitch of L + 0.29 um so that
-neighbouring units share their source and drain stripes. A pair is four units
-over one n-tap along its whole length. The replica is two units in its own
-n-well with a tap at each end. In replica_bias the input diode and the trim
-sources are 2 um x 4 um fingers in three shared rows with the trim units spread
-among the diode units, the divider and the sink are one 28-finger array, and
-the three level shifters are drawn alike side by side.
+The chain pair and the replica are one row drawn by the same procedure
+(chain_row in layout/paint.tcl): four pfet_01v8_lvt units of W 2.25 um and
+L 11.25 um (one finger, no guard ring, no bottom gate contact), unrotated, at a
+pitch of L + 0.29 um so that neighbours share their source and drain stripes, a
+dummy unit at each end, the gate bar along the top and an n-tap along the whole
+bottom edge. The stripes are a, inner_a, mid, inner_b, b in pseudo_resistor and
+drain, replica_mid[0], vmid, replica_mid[1], drain in replica_bias, whose well
+and tap are on well0. Both diffusions of a dummy are on the end stripe that it
+shares, so it carries no current. Its gate is on that stripe as well, because
+LVS drops a dummy only when its three terminals are on one net, and a gate on
+the well is kept as a device that the schematic does not have. The dummy's
+gate therefore loads the end stripe (a, b or drain) to the well.
+
+The well edge was measured on the GDS (KLayout, build/layout/*.gds) from the
+diffusion of the outermost active unit. It is the same for the chain pair and
+the replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Direction
+     - Chain pair
+     - Replica
+   * - along the row, beyond the dummy
+     - 11.72 um
+     - 11.72 um
+   * - across, on the tap side
+     - 0.74 um
+     - 0.74 um
+   * - across, on the gate side
+     - 0.50 um
+     - 0.50 um
+
+The three level shifters are interleaved so that they share one centroid. The
+followers and the down diodes of a shifter sit in wells on up[k] and the output
+diodes in wells on well[k], so each device is split over two wells, each with
+its own tap strip along its bottom. The up wells run in three rows, A B, C C,
+B A, and the output wells in three more rows in the same order, where A, B and
+C are the shifters 0, 1 and 2. Each well holds one follower finger and four
+down-diode fingers, or four output-diode fingers, and the right well of a row
+is the mirror image of the left. The current sources are three rows of 15
+two-finger units of W 6 um and L 6 um, with unit j of row r belonging to
+shifter (j + r) mod 3, so that every column holds one unit of each. The taps
+are two rows of L 20 um fingers, two fingers of each tap in A B C order below
+and C B A above at the same places, with the control diode at the right ends.
+Every row of the source and tap arrays ends in a dummy finger on vdd or vss,
+and the divider and sink rows end in dummies on vss and drain. The input diode
+and the trim sources are 2 um x 4 um fingers in three shared rows with the
+trim units spread among the diode units.
+
+Every net leaves its row on a metal2 bus for the metal3 routing channel at the
+right of replica_bias. In the channel each picoamp track (vmid, mid1, mid2,
+gate0 to gate2, well0 to well2, replica_gate and drain) has a vss track on
+both sides. In the rows, vss buses separate the picoamp buses of different
+shifters, and only a shifter's own gate and well, the two ends of its output
+diode, run side by side. The coupling of the picoamp nets, from
+`signoff extract` of replica_bias (extracted layout) before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Previous layout
+     - This layout
+   * - mid1
+     - 23.9 fF total, 9.8 fF to vmid, 6.3 fF to mid2
+     - 48.2 fF total, 0.8 fF to vmid, under 0.3 fF to mid2
+   * - gate0
+     - 73.5 fF total, 19.3 fF to gate1
+     - 199.5 fF total, 1.4 fF to gate1
+   * - gate1
+     - 65.7 fF total, 16.5 fF to gate2
+     - 201.5 fF total, 3.1 fF to gate2
+
+Most of the new totals are to vss and to the net's own well, and they grow
+with the larger shifter devices. On mid1 8.6 fF is to up[1], the follower's own
+source. The previous figures are from the layout before the shifters were
+resized, extracted against its own schematic.
 
 Wells against the estimate
 --------------------------
@@ -81,15 +154,16 @@ heavier estimate too.
      - Extracted capacitance to vss
    * - chain pair (well1, well2)
      - 250 um2, 110 um, 158 fF
-     - 163 um2, 101 um
-     - 20.9 fF
-   * - replica unit (well0)
+     - 244 um2, 147 um
+     - 31.3 fF
+   * - replica (well0)
      - 130 um2, 62 um, 82 fF
-     - 76 um2, 56 um
-     - 40.0 fF, which includes the well of the shifter's output diode on
+     - 244 um2, 147 um
+     - 307 fF, which includes the wells of shifter 0's output diodes on
        the same node
 
-The extracted values come from `signoff extract` of each cell.
+The extracted values come from `signoff extract` of each cell. The replica's
+well is now the chain pair's, so its drawn area is above its estimate.
 
 Planted layout fault
 --------------------
