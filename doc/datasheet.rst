@@ -285,10 +285,10 @@ Area
      - 20,249 um2 (107 um x 189 um)
      - drawn
    * - pseudo_resistor, two instances
-     - 646 um2 (each 47 um x 7 um)
+     - 1,069 um2 (each 69.9 um x 7.7 um)
      - drawn
    * - replica_bias
-     - 15,516 um2 (175 um x 89 um)
+     - 33,122 um2 (203 um x 163 um)
      - drawn
    * - input_network (C1 and C2)
      - 14,544 um2
@@ -306,7 +306,7 @@ Area
      - 3,101 um2
      - estimate
    * - Channel
-     - about 74,500 um2 (0.075 mm2)
+     - about 92,500 um2 (0.093 mm2)
      -
 
 The drawn areas are the bounding boxes of the cells that `make layout` writes.

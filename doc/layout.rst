@@ -34,7 +34,7 @@ configuration of kind analog with one row on the cell alone.
 The figures come from `signoff run` on signoff/ota.toml,
 signoff/pseudo_resistor.toml and signoff/replica_bias.toml. The first two end
 in SIGNOFF PASS. The replica is now two halves in parallel, and the bench reads
-the current of both, 73.2 pA at tt, 70.9 pA at ss_cold and 77.0 pA at ff_hot on
+the current of both, 79.9 pA at tt, 77.4 pA at ss_cold and 84.0 pA at ff_hot on
 the extracted layout, so replica_current misses its limit until the row is
 revised, while DRC and LVS pass. The cells' areas are given in the datasheet,
 section Area.
@@ -88,19 +88,22 @@ the replica:
 The three level shifters are interleaved so that they share one centroid. The
 followers and the down diodes of a shifter sit in wells on up[k] and the output
 diodes in wells on well[k], so each device is split over two wells, each with
-its own tap strip along its bottom. The up wells run in three rows, A B, C C,
-B A, and the output wells in three more rows in the same order, where A, B and
-C are the shifters 0, 1 and 2. Each well holds one follower finger and four
-down-diode fingers, or four output-diode fingers, and the right well of a row
-is the mirror image of the left. The current sources are three rows of 15
-two-finger units of W 6 um and L 6 um, with unit j of row r belonging to
-shifter (j + r) mod 3, so that every column holds one unit of each. The taps
-are two rows of L 20 um fingers, two fingers of each tap in A B C order below
-and C B A above at the same places, with the control diode at the right ends.
-Every row of the source and tap arrays ends in a dummy finger on vdd or vss,
-and the divider and sink rows end in dummies on vss and drain. The input diode
-and the trim sources are 2 um x 4 um fingers in three shared rows with the
-trim units spread among the diode units.
+its own tap strip along its bottom. The wells run in three rows, A B, C C, B A,
+where A, B and C are the shifters 0, 1 and 2, and each half row holds the up
+well of its shifter with the output well outside it. An up well holds one
+follower finger of W 4.8 um and L 8 um at its outer end and one down-diode
+finger of W 8 um and L 8 um, an output well one output-diode finger of the same
+size, and the right half of a row is the mirror image of the left. The current
+sources are six rows of 15 two-finger units of W 4 um and L 4 um, with unit j
+of row r belonging to shifter (j + r) mod 3, so that every column holds two
+units of each. The taps and the control diode are split into fingers of W 2 um
+and L 16 um in two rows, two fingers of each tap in A B C order below and C B A
+above at the same places, with the control diode at the right ends. Every row
+of the source and tap arrays ends in a dummy finger on vdd or vss, the divider
+row in dummies on vss and sum, and the sink row in dummies on vss and drain.
+The input diode and the trim sources are 2 um x 4 um fingers in three shared
+rows with the trim units spread among the diode units. The cell measures
+203 um x 163 um, of which the routing channel takes the right 36 um.
 
 Every net leaves its row on a metal2 bus for the metal3 routing channel at the
 right of replica_bias. In the channel each picoamp track (vmid, mid1, mid2,
@@ -118,18 +121,18 @@ diode, run side by side. The coupling of the picoamp nets, from
      - This layout
    * - mid1
      - 23.9 fF total, 9.8 fF to vmid, 6.3 fF to mid2
-     - 48.2 fF total, 0.8 fF to vmid, under 0.3 fF to mid2
+     - 40.4 fF total, 0.4 fF to vmid, 0.1 fF to mid2
    * - gate0
      - 73.5 fF total, 19.3 fF to gate1
-     - 199.5 fF total, 1.4 fF to gate1
+     - 113.5 fF total, 0.7 fF to gate1
    * - gate1
      - 65.7 fF total, 16.5 fF to gate2
-     - 201.5 fF total, 3.1 fF to gate2
+     - 115.3 fF total, 1.4 fF to gate2
 
-Most of the new totals are to vss and to the net's own well, and they grow
-with the larger shifter devices. On mid1 8.6 fF is to up[1], the follower's own
-source. The previous figures are from the layout before the shifters were
-resized, extracted against its own schematic.
+Most of the new totals are to vss and to the net's own well (22.4 fF from
+gate0 to well0, 23.5 fF from gate1 to well1). On mid1 5.3 fF is to up[1], the
+follower's own source. The previous figures are from the layout before the
+shifters were resized, extracted against its own schematic.
 
 Wells against the estimate
 --------------------------
@@ -155,11 +158,11 @@ heavier estimate too.
    * - chain pair (well1, well2)
      - 250 um2, 110 um, 158 fF
      - 244 um2, 147 um
-     - 31.3 fF
+     - 31.2 fF
    * - replica (well0)
      - 130 um2, 62 um, 82 fF
      - 244 um2, 147 um
-     - 307 fF, which includes the wells of shifter 0's output diodes on
+     - 92.6 fF, which includes the wells of shifter 0's output diodes on
        the same node
 
 The extracted values come from `signoff extract` of each cell. The replica's

@@ -16,7 +16,7 @@ proc port_label {net layer x1 y1 x2 y2} {
     port make
 }
 
-draw_cell pseudo_resistor_cap cap_mim_m3_1 {w 4 l 4}
+draw_cell pseudo_resistor_cap cap_mim_m3_1 {w 3.5 l 3.5}
 
 # stripes a, inner_a, mid, inner_b, b
 chain_row pseudo_resistor 0 0
@@ -28,7 +28,7 @@ port_label b metal1 [expr {$end - 0.115}] -1.1 [expr {$end + 0.115}] 0.8
 
 # mim under the mid stripe, top plate reached on metal4 straight down
 set cap_y -4.25
-place pseudo_resistor_cap 0.73 $cap_y
+place pseudo_resistor_cap 0.98 $cap_y
 via via1 0 -0.18
 via via2 0 -0.18
 via via3 0 -0.18

@@ -43,7 +43,8 @@ proc device {kind x y parameters {layer pdiff,ndiff}} {
 
 # one device of count fingers; stripe nets from the left, each taken down to its bus,
 # and the gate contacts along the top joined into one bar. A dummy end finger has its
-# gate tied to the outer stripe instead.
+# gate tied to the outer stripe instead, and a diode {diode left} takes its left end
+# stripe up into the bar.
 proc fingers {kind x y width length nets buses gate {dummies {}}} {
     device $kind $x $y [list w $width l $length nf [expr {[llength $nets] - 1}] guard 0 botc 0]
     set count [expr {[llength $nets] - 1}]
@@ -79,9 +80,12 @@ proc fingers {kind x y width length nets buses gate {dummies {}}} {
         }
     }
     paint_box metal1 [expr {$first - $half}] [expr {$pad - 0.115}] [expr {$last + $half}] [expr {$pad + 0.115}]
-    if {$gate eq "diode"} {
-        # diode: the middle stripe runs up into the gate bar
-        paint_box metal1 [expr {$x - 0.115}] [expr {$y + $width / 2.0 - 0.1}] [expr {$x + 0.115}] $pad
+    if {[lindex $gate 0] eq "diode"} {
+        set sign [expr {[lindex $gate 1] eq "left" ? -1 : 1}]
+        set stripe [expr {$x + $sign * $count / 2.0 * $pitch}]
+        set reach [expr {$stripe - $sign * $pitch / 2.0}]
+        paint_box metal1 [expr {$stripe - 0.115}] [expr {$y + $width / 2.0 - 0.1}] [expr {$stripe + 0.115}] [expr {$pad + 0.115}]
+        paint_box metal1 [expr {min($stripe, $reach) - 0.115}] [expr {$pad - 0.115}] [expr {max($stripe, $reach) + 0.115}] [expr {$pad + 0.115}]
     } else {
         via via1 $last [expr {$pad + 0.06}]
         attach $gate [expr {$pad + 0.06}] $last
@@ -143,31 +147,33 @@ proc well {} {
 set wells {}
 
 set left 0.5
-set right 205.5
-set center 103.0
+set right 165.5
+set center 83.0
 
 # tap switches and the control diode, in two rows on the control gate
-# Each row holds two fingers of every tap, A B C below and C B A above at the same places,
-# so that the three taps share one centroid. The control diode takes the right ends.
+# Both are split into W 2 fingers. Each row holds two fingers of every tap, A B C below
+# and C B A above at the same places, so that the three taps share one centroid. The
+# control diode takes the right ends.
 set y $left
 tap_strip p $left $right $y vss
 foreach nets {
     {vss vss gate0 vss gate1 vss gate2 vss control vss vss}
     {vss vss gate2 vss gate1 vss gate0 vss control control}
-} x [list $center [expr {$center - 20.29 / 2}]] {
+} x [list $center [expr {$center - 16.29 / 2}]] {
     set levels [bus_levels [expr {$y + 0.6}] {vss gate0 - gate1 - gate2 control} $left]
     set bottom [expr {$y + 0.6 * 7 + 0.45}]
-    fingers nfet_01v8 $x [expr {$bottom + 6}] 12 20 $nets $levels control {left right}
-    set y [expr {$bottom + 12 + 0.275 + 0.66}]
+    fingers nfet_01v8 $x [expr {$bottom + 1}] 2 16 $nets $levels control {left right}
+    set y [expr {$bottom + 2 + 0.275 + 0.66}]
     tap_strip p $left $right $y vss
 }
 
 # divider diodes
+# Eleven units end on a sum stripe, so the right dummy sits on sum.
 set levels [bus_levels [expr {$y + 0.6}] {vss sum} $left]
 set bottom [expr {$y + 0.6 * 2 + 0.45}]
 set nets {vss}
 for {set k 0} {$k < 6} {incr k} {lappend nets vss sum}
-lappend nets vss vss
+lappend nets sum
 fingers nfet_01v8 $center [expr {$bottom + 1.5}] 3 12 $nets $levels sum {left right}
 set y [expr {$bottom + 3 + 0.275 + 0.66}]
 tap_strip p $left $right $y vss
@@ -228,9 +234,9 @@ set cap_top [expr {$cap_y + 8.3}]
 paint_box metal4 [expr {$cap_x - 0.3}] [expr {$cap_y + 7.0}] [expr {$cap_x + 0.3}] [expr {$cap_top + 0.3}]
 
 # current mirror from ibias in one well tied to vdd: W 2 L 4 fingers with the trim
-# pairs spread through the input diodes, then the shifter sources, W 6 L 6
-# The sources run in three rows of 15 two-finger units, shifter (unit + row) mod 3,
-# so every column holds one unit of each and the three share one centroid.
+# pairs spread through the input diodes, then the shifter sources, W 4 L 4
+# The sources run in six rows of 15 two-finger units, shifter (unit + row) mod 3,
+# so every column holds two units of each and the three share one centroid.
 proc pairs {first pattern} {
     set nets [concat $first vdd]
     foreach unit [split $pattern ""] {
@@ -247,13 +253,16 @@ set rows [list \
     [list [concat vdd [pairs {} III1IIIIIIII3III] vdd] $trims {left right} 2 4] \
     [list [concat vdd [pairs {} III2IIIIIII3III] vdd] $trims {left right} 2 4] \
     tap]
-foreach row {0 1 2} {
+foreach row {0 1 2 3 4 5} {
     set nets {vdd vdd}
     for {set unit 0} {$unit < 15} {incr unit} {
         lappend nets up[expr {($unit + $row) % 3}] vdd
     }
     lappend nets vdd
-    lappend rows [list $nets {vdd up0 up1 up2} {left right} 6 6] tap
+    lappend rows [list $nets {vdd up0 up1 up2} {left right} 4 4]
+    if {$row % 2} {
+        lappend rows tap
+    }
 }
 set y [expr {$bottom + 12.18}]
 foreach row $rows {
@@ -271,51 +280,55 @@ foreach row $rows {
 }
 set y [expr {[lindex [well] 3] + 1.5}]
 
-# level shifters: three rows of up wells (MUP, MDOWN) and three of output wells (MOUT)
-# The wells run A B, C C, B A by rows, so that the three shifters share one centroid,
-# and the right well of a row is the mirror image of the left. Each well has its tap
-# strip along the bottom, reached by one of its own stripes. The left MUP sits 1.2 higher
-# so that its gate bus passes the right one's with a vss shield between.
+# level shifters: three rows of four wells, each shifter's up well (MUP, MDOWN) with its
+# output well (MOUT) outside it
+# The rows run A B, C C, B A, so that the three shifters share one centroid, and the
+# right half of a row is the mirror image of the left. Each well has its tap strip along
+# the bottom, reached by one of its own stripes. The left MUP sits 1.2 higher so that
+# its gate bus passes the right one's with a vss shield between.
 set follower_gates {vmid mid1 mid2}
 foreach pair {{0 1} {2 2} {1 0}} {
     lassign $pair first second
     set tap [expr {$y + 0.5}]
-    set levels [bus_levels [expr {$tap + 0.6}] [list vss well$first up$first up$second well$second] $left]
-    set bottom [expr {$tap + 0.6 * 5 + 0.45}]
+    set levels [bus_levels [expr {$tap + 0.6}] [list gate$first well$first up$first vss up$second well$second gate$second] $left]
+    set bottom [expr {$tap + 0.6 * 7 + 0.45}]
     set top 0
-    foreach k $pair side {-1 1} x0 [list [expr {$center - 0.7 - 87.43}] [expr {$center + 0.7}]] {
-        set follower [expr {$side < 0 ? $x0 + 10.69 : $x0 + 87.43 - 10.69}]
-        set diode [expr {$side < 0 ? $x0 + 54.305 : $x0 + 87.43 - 54.305}]
+    foreach k $pair side {-1 1} {
+        set outer [expr {$side < 0 ? "left" : "right"}]
         set lift [expr {$side < 0 ? 1.2 : 0}]
-        set nets [list vss up$k]
+        set follower [expr {$center + $side * 14.57}]
+        set diode [expr {$center + $side * 5.39}]
+        set output [expr {$center + $side * 25.35}]
+        set follower_nets [list vss up$k]
+        set diode_nets [list well$k up$k]
+        set output_nets [list gate$k well$k]
         if {$side > 0} {
-            set nets [lreverse $nets]
+            set follower_nets [lreverse $follower_nets]
+            set diode_nets [lreverse $diode_nets]
+            set output_nets [lreverse $output_nets]
         }
-        tap_strip n [expr {$x0 + 0.3}] [expr {$x0 + 87.13}] $tap up$k 0
-        lappend wells [list $x0 [expr {$tap - 0.325}] [expr {$x0 + 87.43}] [expr {$tap + 0.325}]]
-        fingers pfet_01v8_lvt $follower [expr {$bottom + $lift + 4}] 8 20 $nets $levels [lindex $follower_gates $k]
-        fingers pfet_01v8_lvt $diode [expr {$bottom + 4}] 8 16 [list well$k up$k well$k up$k well$k] $levels diode
-        set stripe [expr {$follower - $side * 10.145}]
+
+        # up well
+        set x1 [expr {$center + $side * 0.7}]
+        set x2 [expr {$center + $side * 19.26}]
+        tap_strip n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap up$k 0
+        lappend wells [list [expr {min($x1, $x2)}] [expr {$tap - 0.325}] [expr {max($x1, $x2)}] [expr {$tap + 0.325}]]
+        fingers pfet_01v8_lvt $follower [expr {$bottom + $lift + 2.4}] 4.8 8 $follower_nets $levels [lindex $follower_gates $k]
+        fingers pfet_01v8_lvt $diode [expr {$bottom + 4}] 8 8 $diode_nets $levels [list diode $outer]
+        set stripe [expr {$follower - $side * 4.145}]
         paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels up$k]
         set top [expr {max($top, [lindex [well] 3])}]
         if {$side > 0} {
-            attach vss [expr {$bottom + 8.98}] [expr {$follower - 1}]
+            attach vss [expr {$bottom + 5.78}] [expr {$follower - 1}]
         }
-    }
-    set y [expr {max($top, $bottom + 9.74) + 1.5}]
-}
-foreach pair {{0 1} {2 2} {1 0}} {
-    lassign $pair first second
-    set tap [expr {$y + 0.5}]
-    set levels [bus_levels [expr {$tap + 0.6}] [list gate$first well$first - gate$second well$second] $left]
-    set bottom [expr {$tap + 0.6 * 5 + 0.45}]
-    set top 0
-    foreach k $pair x0 [list [expr {$center - 0.7 - 66.25}] [expr {$center + 0.7}]] {
-        set x [expr {$x0 + 33.125}]
-        tap_strip n [expr {$x0 + 0.3}] [expr {$x0 + 65.95}] $tap well$k 0
-        lappend wells [list $x0 [expr {$tap - 0.325}] [expr {$x0 + 66.25}] [expr {$tap + 0.325}]]
-        fingers pfet_01v8_lvt $x [expr {$bottom + 4}] 8 16 [list gate$k well$k gate$k well$k gate$k] $levels diode
-        set stripe [expr {$x - 16.29}]
+
+        # output well
+        set x1 [expr {$center + $side * 20.66}]
+        set x2 [expr {$center + $side * 30.04}]
+        tap_strip n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap well$k 0
+        lappend wells [list [expr {min($x1, $x2)}] [expr {$tap - 0.325}] [expr {max($x1, $x2)}] [expr {$tap + 0.325}]]
+        fingers pfet_01v8_lvt $output [expr {$bottom + 4}] 8 8 $output_nets $levels [list diode $outer]
+        set stripe [expr {$output - $side * 4.145}]
         paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels well$k]
         set top [expr {max($top, [lindex [well] 3])}]
     }
