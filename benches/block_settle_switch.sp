@@ -1,13 +1,14 @@
 settle_switch release delay, on resistance and load
-xdut x out settle vdd 0 settle_switch
+xdut x out settle vdd 0 vmid settle_switch
 vsupply vdd 0 {vdd}
 vsettle settle_drive 0 dc {vdd} pulse({vdd} 0 5u 1u 1u 1 2)
 rsettle settle_drive settle 1k
 vx x 0 dc 0.501
 vout out 0 dc 0.499 ac 1
+vmid vmid 0 dc 0.5
 
 * second copy with settle low, the reference for the load
-xopen x_open out_open 0 vdd 0 settle_switch
+xopen x_open out_open 0 vdd 0 vmid settle_switch
 vx_open x_open 0 dc 0.501
 vout_open out_open 0 dc 0.499 ac 1
 

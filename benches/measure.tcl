@@ -283,17 +283,22 @@ proc measure::release_time {rows operating tolerance fall} {
     return [expr {$last - $fall}]
 }
 
-# largest distance of out from its operating point after settle falls
-proc measure::peak_deviation {rows operating fall} {
+# largest distance of out from its operating point, from start seconds after
+# settle falls to the end of the run
+proc measure::peak_deviation {rows operating fall start} {
+    if {![string is double -strict $start] || $start < 0} {
+        error "measure: not a start offset: $start"
+    }
+    set from [expr {$fall + $start}]
     set peak {}
     foreach row $rows {
         lassign $row time value
-        if {$time >= $fall && ($peak eq {} || abs($value - $operating) > $peak)} {
+        if {$time >= $from && ($peak eq {} || abs($value - $operating) > $peak)} {
             set peak [expr {abs($value - $operating)}]
         }
     }
     if {$peak eq {}} {
-        error "measure: the run ends before settle falls"
+        error "measure: the run ends before [format %g $start] s after settle falls"
     }
     return $peak
 }
@@ -361,14 +366,26 @@ proc measure::main {command arguments} {
             }
         }
         release {
-            lassign $arguments fall
+            lassign $arguments fall start
+            if {![string is double -strict $fall]} {
+                error "measure: not a settle fall time: $fall"
+            }
             set operating [dict get [read_values [file join $folder release_op.txt]] out_op]
             set rows [read_table [file join $folder release.txt] 2]
             set time [release_time $rows $operating 0.01 $fall]
-            puts [format "release_peak_mv = %.4g" [expr {[peak_deviation $rows $operating $fall]*1e3}]]
+            puts [format "release_peak_mv = %.4g" [expr {[peak_deviation $rows $operating $fall 0]*1e3}]]
             # still outside the band at the end: a figure far past any limit
             set figure [expr {$time eq "never" ? 1000 : $time*1e3}]
             puts [format "release_ms = %.4g" $figure]
+
+            # the input step case is measured only when its start offset is given
+            if {$start ne {}} {
+                set rows [read_table [file join $folder release_step.txt] 2]
+                set peak [peak_deviation $rows $operating $fall $start]
+                set time [release_time $rows $operating 0.01 $fall]
+                puts [format "step_peak_mv = %.4g" [expr {$peak*1e3}]]
+                puts [format "step_release_ms = %.4g" [expr {$time eq "never" ? 1000 : $time*1e3}]]
+            }
         }
         startup {
             lassign $arguments tone_start period amplitude ramp_end

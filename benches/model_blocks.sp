@@ -55,9 +55,10 @@ xnetwork network_in network_x network_out input_network
 vnetwork_in network_in 0 dc 0.5 ac 0
 vnetwork_x network_x 0 dc 0.5 ac 1
 vnetwork_out network_out 0 dc 0.5 ac 0
-xswitch switch_x switch_out 0 vdd 0 settle_switch
+xswitch switch_x switch_out 0 vdd 0 switch_vmid settle_switch
 vswitch_x switch_x 0 dc 0.5 ac 1
 vswitch_out switch_out 0 dc 0.5 ac 0
+vswitch_vmid switch_vmid 0 dc 0.5
 
 .control
 set num_threads=1

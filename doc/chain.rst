@@ -7,8 +7,10 @@ Wells of the chain and the replica
 Each chain pair is four pfet_01v8_lvt units of W/L 2.25/11.25 in series in one
 n-well. The well is not tied to the pair's midpoint. It is driven from the node
 between the two diodes of the pair's own level shifter (MDOWN and MOUT in
-replica_bias), which is a low-impedance copy of the midpoint lying 70 to 90 mV
-above it at every corner. The replica unit's well sits on the same node of its
+replica_bias), which is a low-impedance copy of the midpoint lying above it by
+88.0 mV at tt and 82.7 (ss_cold) to 96.4 mV (ff_hot) over the five corners
+(chain bench, well_lift_v, trim code 4, extracted core at the sizes of
+Corner over mismatch; `signoff sim signoff/saitrak.toml chain --samples 0`). The replica unit's well sits on the same node of its
 own shifter, whose input is vmid, so the replica and the pair units see the
 same reverse body bias at the same current density and the chain still follows
 I_F. The reference filter's pseudo-resistor takes its gate from gate0, so its

@@ -215,7 +215,8 @@ The first place tried for the wells was the level shifter's follower output
 own follower, then needed more Vsg than its loop could give: its drain sat at
 7 mV at tt and 1.4 mV at ss_cold, and the corner fell to 51 Hz and 11 Hz
 (scratch run, schematic). The wells moved to the node between the shifter's two
-diodes, 70 to 90 mV above the midpoint.
+diodes, a smaller lift whose figures are in Chain wells and settle, section
+Wells of the chain and the replica.
 
 Midpoint loop with the wells moved
 ----------------------------------

@@ -24,7 +24,7 @@ xfilter vmid vfilt gate0 settle vss well0 reference_filter
 xreplica vdd vss ibias_replica vmid trim[2] trim[1] trim[0] sense_mid1 sense_mid2 gate0 gate1 gate2
 + replica_gate well0 well1 well2 replica_bias
 xbias vdd vss iref ibias_ota ibias_buffer ibias_replica bias_tree
-xsettle x out settle vdd vss settle_switch
+xsettle x out settle vdd vss vmid settle_switch
 
 xwires vss in x n out mid1 mid2 gate0 chain_gate1 chain_gate2 vmid vfilt well0 well1 well2 wires
 .ends saitrak_core

@@ -93,11 +93,67 @@ check release_inside {measure::release_time [release_rows 0.005 1e-4] 0.5 0.01 3
 check release_stuck {measure::release_time [release_rows 0.05 0] 0.5 0.01 3e-3} never
 check release_too_short {measure::release_time [lrange [release_rows 0.05 1e-4] 0 2000] 0.5 0.01 3e-3} error
 set spikes {{0 0.5} {3e-3 0.52} {3.1e-3 0.47} {3.2e-3 0.5}}
-check release_peak {measure::peak_deviation $spikes 0.5 3e-3} 0.03 1e-9
-check release_peak_reversed {measure::peak_deviation {{0 0.5} {3e-3 0.47} {3.1e-3 0.52} {3.2e-3 0.5}} 0.5 3e-3} 0.03 1e-9
+check release_peak {measure::peak_deviation $spikes 0.5 3e-3 0} 0.03 1e-9
+check release_peak_reversed {measure::peak_deviation {{0 0.5} {3e-3 0.47} {3.1e-3 0.52} {3.2e-3 0.5}} 0.5 3e-3 0} 0.03 1e-9
 set ::env(SIGNOFF_DIR) [file join $here cases]
 check release_missing_files {measure::main release 3e-3} error
 unset ::env(SIGNOFF_DIR)
+
+# peak from 20 us after the fall: an 80 mV spike at 10 us lies outside the
+# window, then two bumps at 30 us and 1 ms in either order
+proc release_bumps {early first second} {
+    set rows {}
+    for {set k 0} {$k <= 5000} {incr k} {
+        set time [expr {$k*1e-6}]
+        set value 0.5
+        if {$k >= 3005 && $k <= 3015} {
+            set value [expr {0.5 + $early}]
+        } elseif {$k >= 3025 && $k <= 3035} {
+            set value [expr {0.5 + $first}]
+        } elseif {$k >= 4000 && $k <= 4100} {
+            set value [expr {0.5 + $second}]
+        }
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+check release_window {measure::peak_deviation [release_bumps 0.08 -0.03 0.02] 0.5 3e-3 20e-6} 0.03 1e-9
+check release_window_reversed {measure::peak_deviation [release_bumps 0.08 0.02 -0.03] 0.5 3e-3 20e-6} 0.03 1e-9
+check release_window_from_fall {measure::peak_deviation [release_bumps 0.08 -0.03 0.02] 0.5 3e-3 0} 0.08 1e-9
+check release_window_late_bump {measure::peak_deviation [release_bumps 0.08 0.005 0.02] 0.5 3e-3 20e-6} 0.02 1e-9
+check release_window_garbled {measure::peak_deviation [release_bumps 0.08 -0.03 0.02] 0.5 3e-3 20us} error
+check release_window_negative {measure::peak_deviation [release_bumps 0.08 -0.03 0.02] 0.5 3e-3 -20e-6} error
+check release_window_after_run {measure::peak_deviation [release_bumps 0.08 -0.03 0.02] 0.5 3e-3 3e-3} error
+
+# the post script on small files: the quiet case from the fall, the step case
+# from 20 us after it
+proc release_post {folder args} {
+    global here root
+    set ::env(SIGNOFF_DIR) [file join $here cases $folder]
+    set status [catch {exec tclsh [file join $root benches measure.tcl] release {*}$args} output]
+    unset ::env(SIGNOFF_DIR)
+    if {$status} {
+        error $output
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+check release_post_quiet_peak {dict get [release_post release_known 3e-3 20e-6] release_peak_mv} 20.0 1e-6
+check release_post_quiet_time {dict get [release_post release_known 3e-3 20e-6] release_ms} 0.001 1e-9
+check release_post_step_peak {dict get [release_post release_known 3e-3 20e-6] step_peak_mv} 30.0 1e-6
+check release_post_step_time {dict get [release_post release_known 3e-3 20e-6] step_release_ms} 0.5 1e-9
+check release_post_quiet_only {dict exists [release_post release_known 3e-3] step_peak_mv} 0
+check release_post_no_step_file {release_post release_no_step 3e-3 20e-6} error
+check release_post_garbled_step {release_post release_garbled 3e-3 20e-6} error
+check release_post_garbled_start {release_post release_known 3e-3 20us} error
+check release_post_no_fall {release_post release_known} error
 
 # trim picks the code nearest the target
 set rising {150 175 200 226 252 278 303 329}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 130 0 1 {name=p6 sig_type=std_logic lab=inner_b,b}
 C {lab_pin.sym} -20 100 0 0 {name=p7 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 100 0 1 {name=p8 sig_type=std_logic lab=well}
 T {same unit as the replica in replica_bias} 80 80 0 0 0.2 0.2 {}
-T {mid ~0.50 V; the n-well of all four devices sits on a shifter copy of mid, ~75 mV above it} 80 0 0 0 0.2 0.2 {}
+T {mid ~0.50 V; the n-well of all four devices sits on a shifter copy of mid a few UT above it (figures in Chain wells and settle)} 80 0 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -60 0 0 {name=p9 lab=a}
 C {iopin.sym} -240 -30 0 0 {name=p10 lab=b}
 C {ipin.sym} -240 0 0 0 {name=p11 lab=gate}

@@ -51,8 +51,23 @@ C {lab_pin.sym} 820 -120 0 1 {name=p33 lab=vdd}
 C {lab_pin.sym} 780 -150 0 0 {name=p34 lab=load}
 C {lab_pin.sym} 820 -150 0 1 {name=p35 lab=vdd}
 T {gate capacitors, 13 to 18 pF: with c1 on out the unity loop crosses near 160 kHz, below the ota mirror poles} 860 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MHL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=p36 lab=tie}
+C {lab_pin.sym} 820 30 0 1 {name=p37 lab=load}
+C {lab_pin.sym} 780 0 0 0 {name=p38 lab=late}
+C {lab_pin.sym} 820 0 0 1 {name=p39 lab=vss}
+T {holds load at vmid between pulses, so closing mrl leaves out at its operating point} 860 -20 0 0 0.2 0.2 {}
+T {minimum size, least channel charge: late opens it within ns of settle rising, before mrl closes, and closes it on its slow ramp after mrl opens} 860 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MHR L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 120 0 1 {name=p40 lab=vmid}
+C {lab_pin.sym} 820 180 0 1 {name=p41 lab=tie}
+C {lab_pin.sym} 780 150 0 0 {name=p42 lab=vdd}
+C {lab_pin.sym} 820 150 0 1 {name=p43 lab=vss}
+T {always on, 180 to 510 kohm: keeps the 15 pF load off the buffer near its crossover and mhl's charge off vmid} 860 140 0 0 0.2 0.2 {}
+T {no longer than 16 um: the ss models gave no operating point at L = 20 and no model bin at L = 24} 860 160 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -380 0 0 {name=p23 lab=x}
 C {iopin.sym} -240 -350 0 0 {name=p24 lab=out}
 C {ipin.sym} -240 -320 0 0 {name=p25 lab=settle}
 C {iopin.sym} -240 -290 0 0 {name=p26 lab=vdd}
 C {iopin.sym} -240 -260 0 0 {name=p27 lab=vss}
+C {iopin.sym} -240 -230 0 0 {name=p44 lab=vmid}
