@@ -9,12 +9,13 @@ n-well. The well is not tied to the pair's midpoint. It is driven from the node
 between the two diodes of the pair's own level shifter (MDOWN and MOUT in
 replica_bias), which is a low-impedance copy of the midpoint lying above it by
 88.0 mV at tt and 82.7 (ss_cold) to 96.4 mV (ff_hot) over the five corners
-(chain bench, well_lift_v, trim code 4, extracted core at the sizes of
-Corner over mismatch; `signoff sim signoff/saitrak.toml chain --samples 0`). The replica unit's well sits on the same node of its
-own shifter, whose input is vmid, so the replica and the pair units see the
-same reverse body bias at the same current density and the chain still follows
-I_F. The reference filter's pseudo-resistor takes its gate from gate0, so its
-well sits on the replica's node too.
+(chain bench, well_lift_v, trim code 4, extracted core at the sizes of Corner
+over mismatch; `signoff sim signoff/saitrak.toml chain --samples 0`). The
+replica's well sits on the same node of its own shifter, whose input is vmid,
+so the replica and the pair units see the same reverse body bias at the same
+current density and the chain still follows I_F. The reference filter's
+pseudo-resistor takes its gate from gate0, so its well sits on the replica's
+node too.
 
 The well's junction to the substrate, 160 fF for a pair in the design estimate,
 therefore loads the shifter and not the midpoint, and its leakage at 70 C comes
@@ -23,8 +24,8 @@ large gate-to-body capacitance of the units no longer couples into it. The
 midpoint loop (midpoint, shifter, gate and well, back to the midpoint) is still
 there: the inner node between each half's two units has almost no capacitance
 to ground, follows gate and well, and drives the midpoint through the channel.
-A 3 um x 3 um MIM capacitor (about 20 fF) from each midpoint to vss keeps its
-return ratio below 0.5 at every corner and trim code. It takes about 3/16 of
+A 3.5 um x 3.5 um MIM capacitor (about 27 fF) from each midpoint to vss keeps
+its return ratio below 0.5 at every corner and trim code. It takes about 3/16 of
 its value from C2 in the band, which raises the gain by about 0.3 dB.
 
 Two other ways were weighed. More and shorter sections shrink each well, but a

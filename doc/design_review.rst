@@ -321,7 +321,8 @@ pseudo_resistor and replica_bias extracted.
        reviewer's stand-in reached 0.495 at ff_hot and 0.51 at ff_hot with
        trim code 7.
      - moderate
-     - The midpoint MIM is 3 um x 3 um, and the midpoint bench takes the
+     - The midpoint MIM is 3 um x 3 um (3.5 um since the resize for R7),
+       and the midpoint bench takes the
        worst of both pairs at trim codes 4, 0 and 7.
      - midpoint bench: midpoint_return at every corner and three codes
    * - 20

@@ -228,9 +228,10 @@ the well, about 20 fF, stay bootstrapped against only 5 fF of wiring to ground
 (scratch run, schematic). A 2.5 um x 2.5 um MIM from each midpoint to vss
 brought the return ratio to 0.31 to 0.44 over the corners (midpoint bench,
 signoff run, schematic), and the review of the change showed that it rises
-with the trim code. The MIM is now 3 um x 3 um, and the worst of both pairs
-at codes 4, 0 and 7 is 0.25 to 0.41 over the corners (signoff run, extracted
-core).
+with the trim code. The MIM then became 3 um x 3 um, and the worst of both
+pairs at codes 4, 0 and 7 was 0.25 to 0.41 over the corners (signoff run,
+extracted core). The resize of the shifters (Chain wells and settle, section
+Corner over mismatch) took it to 3.5 um x 3.5 um.
 
 Filter short charge at release
 ------------------------------

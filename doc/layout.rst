@@ -28,16 +28,16 @@ configuration of kind analog with one row on the cell alone.
        at 37.2 pA (block_pseudo_resistor)
      - zero errors, match
    * - replica_bias
-     - replica_current: I_F of 30 to 45 pA (block_replica_bias)
+     - replica_current: I_F of the two halves in parallel, 60 to 90 pA
+       (block_replica_bias)
      - zero errors, match
 
 The figures come from `signoff run` on signoff/ota.toml,
-signoff/pseudo_resistor.toml and signoff/replica_bias.toml. The first two end
-in SIGNOFF PASS. The replica is now two halves in parallel, and the bench reads
-the current of both, 79.9 pA at tt, 77.4 pA at ss_cold and 84.0 pA at ff_hot on
-the extracted layout, so replica_current misses its limit until the row is
-revised, while DRC and LVS pass. The cells' areas are given in the datasheet,
-section Area.
+signoff/pseudo_resistor.toml and signoff/replica_bias.toml, each of which ends
+in SIGNOFF PASS. The replica is two halves in parallel, and the bench reads the
+current of both, 79.9 pA at tt, 77.4 pA at ss_cold and 84.0 pA at ff_hot on the
+extracted layout (chain bench, i_f_pa, `signoff sim signoff/saitrak.toml chain
+--samples 0`). The cells' areas are given in the datasheet, section Area.
 
 Matching
 --------
@@ -167,6 +167,58 @@ heavier estimate too.
 
 The extracted values come from `signoff extract` of each cell. The replica's
 well is now the chain pair's, so its drawn area is above its estimate.
+
+Leakage at ff_hot
+-----------------
+
+At 70 C and the ff corner every junction leaks most. An operating point of the
+channel at ff_hot with no input (ac bench's fixture, trim code 4, the three
+drawn cells from their extraction, the others from their schematics; scratch
+run of `op` with each device's channel current and junction currents read
+through ngspice's device parameters) gives the current into each picoamp node.
+Currents are in fA; a positive junction current enters the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Chain or replica units (channel current)
+     - Dummies and unit junctions of the same cell
+     - Everything else, by Kirchhoff's law
+   * - replica drain
+     - +81 602 (both halves)
+     - +275 (pfet dummies and units, from well0)
+     - -81 877: the sink's channel 80 840, its junction 105 and its nfet
+       dummy 933, all to vss
+   * - x
+     - -50 (pair 1 carries it to n)
+     - +122 (dummy at a, from well1)
+     - -72 (settle switch, OTA and wire estimates)
+   * - n
+     - +73 from pair 1, -289 into pair 2
+     - +216 (the dummies and end junctions of both pairs)
+     - 0
+   * - out
+     - +311 from pair 2
+     - +94 (dummy at b, from well2)
+     - -405, taken by the OTA's output
+   * - vfilt
+     - +61 from the filter's pseudo-resistor
+     - +11 (its end junction)
+     - -72 (the settle short's junction to vss)
+
+Every dummy now has drain, gate and source on one stripe, so it leaks only
+through its junctions, 0.02 to 0.25 pA for a pfet dummy and 0.93 pA for the
+largest nfet dummy, against the 59 pA of an lvt unit with its gate on its
+well. The largest term is the nfet dummy of the sink row on
+the replica drain, 0.93 pA to vss, so the replica carries 0.94 % more than the
+sink's channel at ff_hot, and the chain follows the replica. At x the cell's
+own well puts 0.12 pA in, and the chain's 0.05 pA away from x leaves x 97 uV
+above n; out's operating point is 0.57 mV below x. vfilt loses 72 fA through the
+short's junction, inside the reference filter's budget of 0.5 pA, and sits
+0.21 mV above vmid. The junction figures are the kit's diode models on the
+extracted areas; the kit has no n-well to substrate diode, so the wells' own
+leakage to vss is not in them.
 
 Planted layout fault
 --------------------

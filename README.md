@@ -2,7 +2,7 @@
 
 Saitrak is a neural spike amplifier channel for wearable recording chips on SKY130 (sky130A). It is a single-ended capacitive-feedback amplifier with 40 dB of midband gain (C1 = 20 pF over C2 = 206 fF, both from one MIM unit cell) and a 250 Hz high-pass corner that holds from 0 to 70 C over a 1.62 to 1.98 V supply.
 
-The corner is set by a pseudo-resistor chain across C2 whose gates track their own sources. A replica unit carries a set current I_F in saturation, and level shifters hold each chain pair's gate one replica Vsg below the pair's midpoint. Each pair's n-well, and the replica's, sits on a low-impedance copy of its midpoint taken from the same shifter. The chain's conductance then follows I_F as Abulk I_F / 4 UT rather than a threshold voltage, and the corner follows a current that the chip sets and trims.
+The corner is set by a pseudo-resistor chain across C2 whose gates track their own sources. A replica, two chain units in series twice over in parallel, carries a set current I_F in saturation, and level shifters hold each chain pair's gate one replica Vsg below the pair's midpoint. Each pair's n-well, and the replica's, sits on a low-impedance copy of its midpoint taken from the same shifter. The chain's conductance then follows I_F as Abulk I_F / 4 UT rather than a threshold voltage, and the corner follows a current that the chip sets and trims.
 
 ```
               gate1 | mid1             gate2 | mid2
@@ -58,7 +58,7 @@ The high-pass after trim and the supply rejection are stretch rows, and the two 
 
 ## Layout
 
-The core is drawn in Magic from one short Tcl script a cell under layout/ (`make layout`): the OTA with a common-centroid input pair, dummies and a guard ring, the chain pair, and the replica bias with a replica unit drawn exactly like the chain units. Each drawn cell passes DRC and LVS under its own configuration (signoff/ota.toml, signoff/pseudo_resistor.toml, signoff/replica_bias.toml, each SIGNOFF PASS). The capacitors stay kit devices in the schematic. Layout of the core gives the matching and the extracted wells against their estimates.
+The core is drawn in Magic from one short Tcl script a cell under layout/ (`make layout`): the OTA with a common-centroid input pair, dummies and a guard ring, the chain pair, and the replica bias with its replica drawn as the same four-unit row as a chain pair, with dummy end units, and its three level shifters interleaved in one common-centroid array. Each drawn cell passes DRC and LVS under its own configuration (signoff/ota.toml, signoff/pseudo_resistor.toml, signoff/replica_bias.toml, each SIGNOFF PASS). The capacitors stay kit devices in the schematic. Layout of the core gives the matching and the extracted wells against their estimates.
 
 | ota | pseudo_resistor | replica_bias |
 |---|---|---|
@@ -69,7 +69,7 @@ The core is drawn in Magic from one short Tcl script a cell under layout/ (`make
 The channel follows the Saitrak architecture with the changes below. Each was found by simulation and is described in Design failures, and the first two are taken up in Design review.
 
 - While settle is high, settle_switch ties x to out and the OTA runs at unity feedback, which holds x at vfilt plus the OTA's own offset and empties C2. The reference filter's short opens first when settle falls, and the x to out switch follows a few microseconds later, so out starts from its operating point. The chain gates are no longer pulled down. A second switch on the same gate loads out with gate capacitance during the pulse, for the unity loop's margin. Chain wells and settle explains the sequence.
-- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, a little above their midpoint (Chain wells and settle gives the lift), rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. A 3 um MIM from each midpoint to vss holds the midpoint loop's return ratio under 0.5.
+- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, a little above their midpoint (Chain wells and settle gives the lift), rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. A 3.5 um x 3.5 um MIM from each midpoint to vss holds the midpoint loop's return ratio under 0.5.
 - The replica loop crosses over at 120 to 280 Hz, below the signal band, because with a faster loop the channel noise of its picoamp and nanoamp devices reached the chain gates.
 - I_F0 is about 37 pA, not 27 pA, because the kit's effective factor in R = 4 UT/(k I_F) is about 0.9, not the 1.25 that the architecture assumed (Design failures, Replica current above the plan).
 
