@@ -15,15 +15,15 @@ T {trim bit 0, one unit} 615 -555 0 0 0.2 0.2 {}
 T {trim bit 1, two units} 915 -555 0 0 0.2 0.2 {}
 T {trim bit 2, four units} 1215 -555 0 0 0.2 0.2 {}
 T {trim switches, nanoamp side only} 1310 -406 0 0 0.2 0.2 {}
-T {20 parallel units, count sets i_f0} 1420 -106 0 1 0.2 0.2 {}
+T {11 parallel 3/12 units, long for matching; count sets i_f0} 1420 -106 0 1 0.2 0.2 {}
 T {~0.33 V} 1440 -280 0 1 0.2 0.2 {}
-T {eight units in series sink i_f} 1880 -60 0 1 0.2 0.2 {}
-T {replica: one chain unit, same orientation,
-well on its shifter copy like the pairs} 2010 -570 0 0 0.2 0.2 {}
-T {drain ~0.32 V, vsd 5 to 9 ut} 1920 -290 0 0 0.2 0.2 {}
+T {seven 3/12 units in series sink i_f, ~80 pA for both halves} 1880 -60 0 1 0.2 0.2 {}
+T {replica: two halves of two chain units in parallel,
+drawn as a chain pair's row; well on its shifter copy like the pairs} 2010 -570 0 0 0.2 0.2 {}
+T {drain ~0.30 V, vsd 5 to 9 ut} 1920 -290 0 0 0.2 0.2 {}
 T {dominant pole: crossover below the band
 keeps the loop noise off the gates} 2065 20 0 1 0.2 0.2 {}
-T {tail, about 2.5 na} 2415 -555 0 0 0.2 0.2 {}
+T {tail, about 4 na} 2415 -555 0 0 0.2 0.2 {}
 T {narrow side senses the replica drain} 2180 -432 0 1 0.2 0.2 {}
 T {80:1 width holds vsd near 7 ut} 2620 -432 0 0 0.2 0.2 {}
 T {diode, 3:4 to the shifter taps} 2360 -106 0 0 0.2 0.2 {}
@@ -31,15 +31,15 @@ T {~0.39 V} 2450 -180 0 0 0.2 0.2 {}
 T {floor current, about half the control current;
 keeps the shifter diodes biased when
 the loop amplifier swings low} 2865 -555 0 0 0.2 0.2 {}
-T {shifter supply, about 9 na} 3215 -555 0 0 0.2 0.2 {}
-T {follower up, high density, input is a gate} 3500 -405 0 0 0.2 0.2 {}
+T {shifter supply, about 36 na: four times the first area and current} 3215 -555 0 0 0.2 0.2 {}
+T {follower up, 4x the first area at the same density (~29 na); input is a gate} 3500 -405 0 0 0.2 0.2 {}
 T {first diode down, low density; its drain
 is a low-impedance copy of the midpoint
 that carries the n-wells} 3120 -446 0 1 0.2 0.2 {}
-T {well0 to well2 ~70 to 80 mV
-above vmid, mid1, mid2} 3120 -380 0 1 0.2 0.2 {}
+T {well0 to well2 a few ut above vmid, mid1, mid2
+(figures in Chain wells and settle)} 3120 -380 0 1 0.2 0.2 {}
 T {second diode down, leaves one vt} 3120 -232 0 1 0.2 0.2 {}
-T {gate0 ~0.31 V, 0.16 to 0.49 V over corners} 3120 -210 0 1 0.2 0.2 {}
+T {gate0 ~0.28 V at tt, 0.13 to 0.46 V over corners} 3120 -210 0 1 0.2 0.2 {}
 T {diode current from
 the loop, matched} 3300 -32 0 0 0.2 0.2 {}
 N 0 -700 0 -630 {}
