@@ -49,16 +49,20 @@ proc chain_row {parent x y} {
     paint_box viali [expr {$x - $tap_end + 0.12}] [expr {$y - 1.805}] [expr {$x + $tap_end - 0.12}] [expr {$y - 1.635}]
     paint_box metal1 [expr {$x - $tap_end + 0.06}] [expr {$y - 1.835}] [expr {$x + $tap_end - 0.06}] [expr {$y - 1.605}]
 
-    # dummies with drain, source and gate on the stripe they share
+    # dummies with both diffusions on the stripe they share and the gate on the well
     # A dummy beside a picoamp stripe must carry no current, so neither diffusion may
-    # leave that stripe. The gate goes on it too, since LVS drops only a dummy whose
-    # three terminals are on one net.
+    # leave that stripe. Its gate goes to the well, not to the stripe: a gate on the
+    # stripe hangs the unit's whole gate capacitance, nonlinear in weak inversion,
+    # between the stripe and the well, which more than doubled the channel's THD. The gate bar
+    # passes over the outer stripe to a strap just outside it that drops to the tap.
     foreach sign {-1 1} {
         set shared [expr {$x + $sign * 2 * $pitch}]
         set outer [expr {$x + $sign * 3 * $pitch}]
         set gate [expr {$x + $sign * 2.5 * $pitch}]
+        set strap [expr {$outer + $sign * 0.415}]
         paint_box metal1 [expr {min($shared, $outer) - 0.115}] [expr {$y - 0.3}] [expr {max($shared, $outer) + 0.115}] [expr {$y - 0.07}]
-        paint_box metal1 [expr {min($gate, $outer)}] [expr {$y + 1.15}] [expr {max($gate, $outer)}] [expr {$y + 1.38}]
-        paint_box metal1 [expr {$outer - 0.115}] [expr {$y + 0.5}] [expr {$outer + 0.115}] [expr {$y + 1.38}]
+        paint_box metal1 [expr {min($gate, $strap + 0.115)}] [expr {$y + 1.15}] [expr {max($gate, $strap - 0.115)}] [expr {$y + 1.38}]
+        paint_box metal1 [expr {$strap - 0.115}] [expr {$y - 1.835}] [expr {$strap + 0.115}] [expr {$y + 1.38}]
+        paint_box metal1 [expr {min($outer, $strap)}] [expr {$y - 1.835}] [expr {max($outer, $strap)}] [expr {$y - 1.605}]
     }
 }

@@ -285,7 +285,9 @@ set y [expr {[lindex [well] 3] + 1.5}]
 # The rows run A B, C C, B A, so that the three shifters share one centroid, and the
 # right half of a row is the mirror image of the left. Each well has its tap strip along
 # the bottom, reached by one of its own stripes. The left MUP sits 1.2 higher so that
-# its gate bus passes the right one's with a vss shield between.
+# its gate bus passes the right one's 0.9 apart. No shield runs between them: the other
+# bus is vmid, which the buffer holds, or the same net, and a shield at the 0.6 pitch
+# would put more capacitance on the midpoint than vmid does at 0.9.
 set follower_gates {vmid mid1 mid2}
 foreach pair {{0 1} {2 2} {1 0}} {
     lassign $pair first second
@@ -318,9 +320,6 @@ foreach pair {{0 1} {2 2} {1 0}} {
         set stripe [expr {$follower - $side * 4.145}]
         paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels up$k]
         set top [expr {max($top, [lindex [well] 3])}]
-        if {$side > 0} {
-            attach vss [expr {$bottom + 5.78}] [expr {$follower - 1}]
-        }
 
         # output well
         set x1 [expr {$center + $side * 20.66}]
@@ -336,10 +335,14 @@ foreach pair {{0 1} {2 2} {1 0}} {
 }
 
 # metal3 channel, one track for each net, each as long as its buses need, with
-# vss shields between the picoamp tracks that run from the bottom tap bus to the top
+# vss shields between the picoamp tracks that run from the bottom tap bus to the top.
+# A shifter's own mid, well and gate run side by side with no shield: well and gate
+# follow mid, so their coupling does not load it, where a shield on each side of a
+# midpoint track put about a third of its capacitance to vss (midpoint capacitance
+# sets the chain's rectification; see the failures note "Midpoint capacitance")
 set channel [expr {$right + 1.5}]
 set order {vdd ibias sum trim_drain0 trim_drain1 trim_drain2 trim0 trim1 trim2 control tail up0 up1 up2 vss
-    vmid - well0 - gate0 - mid1 - well1 - gate1 - mid2 - well2 - gate2 - replica_gate - drain -}
+    vmid - well0 gate0 - well1 mid1 gate1 - well2 mid2 gate2 - replica_gate - drain -}
 set shields {}
 set index 0
 foreach net $order {

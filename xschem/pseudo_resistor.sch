@@ -27,3 +27,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CM model=cap_mim_m3_1 W=3.5 L=
 C {lab_pin.sym} 0 220 0 1 {name=p15 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 0 280 0 1 {name=p16 sig_type=std_logic lab=vss}
 T {~20 fF to vss holds the midpoint loop return ratio under 0.5: gate and well both follow mid, and the inner nodes carry them onto it} 80 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 420 0 0 {name=MDA L=11.25 W=2.25 nf=1 mult=1 ad=0 pd=0 as="'W * 0.58'" ps="'2 * (W + 0.58)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=p20 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 450 0 1 {name=p21 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 420 0 0 {name=p22 sig_type=std_logic lab=well}
+C {lab_pin.sym} 20 420 0 1 {name=p23 sig_type=std_logic lab=well}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 580 0 0 {name=MDB L=11.25 W=2.25 nf=1 mult=1 ad=0 pd=0 as="'W * 0.58'" ps="'2 * (W + 0.58)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 550 0 1 {name=p30 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 610 0 1 {name=p31 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 580 0 0 {name=p32 sig_type=std_logic lab=well}
+C {lab_pin.sym} 20 580 0 1 {name=p33 sig_type=std_logic lab=well}
+T {dummy units at the row ends: both diffusions on the end stripe, so no current; gate on the well, since a gate on the stripe puts the whole gate capacitance, nonlinear, between stripe and well; as is the row's outer end diffusion, the shared one is counted with the active unit} 80 440 0 0 0.2 0.2 {}

@@ -221,3 +221,9 @@ C {lab_pin.sym} 3490 -420 0 1 {name=l17 sig_type=std_logic lab=mid2,mid1,vmid}
 C {lab_wire.sym} 3200 -385 3 0 {name=l18 sig_type=std_logic lab=well2,well1,well0}
 C {lab_wire.sym} 3200 -185 3 0 {name=l19 sig_type=std_logic lab=gate2,gate1,gate0}
 C {lab_wire.sym} 2370 -160 0 0 {name=l20 sig_type=std_logic lab=control}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -760 0 0 {name=MDUM[1:0] L=11.25 W=2.25 nf=1 mult=1 ad=0 pd=0 as="'W * 0.58'" ps="'2 * (W + 0.58)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 -790 0 1 {name=l40 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1900 -730 0 1 {name=l41 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1860 -760 0 0 {name=l42 sig_type=std_logic lab=well0}
+C {lab_pin.sym} 1900 -760 0 1 {name=l43 sig_type=std_logic lab=well0}
+T {replica row end dummies: both diffusions on drain, gate on well0, as in the chain row} 1960 -780 0 0 0.2 0.2 {}
