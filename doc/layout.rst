@@ -60,10 +60,11 @@ dummy unit at each end, the gate bar along the top and an n-tap along the whole
 bottom edge. The stripes are a, inner_a, mid, inner_b, b in pseudo_resistor and
 drain, replica_mid[0], vmid, replica_mid[1], drain in replica_bias, whose well
 and tap are on well0. Both diffusions of a dummy are on the end stripe that it
-shares, so it carries no current. Its gate is on that stripe as well, because
-LVS drops a dummy only when its three terminals are on one net, and a gate on
-the well is kept as a device that the schematic does not have. The dummy's
-gate therefore loads the end stripe (a, b or drain) to the well.
+shares, so it carries no channel current, and its gate is on the well: the gate
+bar runs over the outer stripe to a metal1 strap just outside it that drops to
+the tap. The dummies are devices of the schematics (MDA and MDB in
+pseudo_resistor, MDUM in replica_bias), so LVS matches them. The failures note
+"Dummy gates on the chain row" gives the two placements tried before.
 
 The well edge was measured on the GDS (KLayout, build/layout/*.gds) from the
 diffusion of the outermost active unit. It is the same for the chain pair and
@@ -106,33 +107,46 @@ rows with the trim units spread among the diode units. The cell measures
 203 um x 163 um, of which the routing channel takes the right 36 um.
 
 Every net leaves its row on a metal2 bus for the metal3 routing channel at the
-right of replica_bias. In the channel each picoamp track (vmid, mid1, mid2,
-gate0 to gate2, well0 to well2, replica_gate and drain) has a vss track on
-both sides. In the rows, vss buses separate the picoamp buses of different
-shifters, and only a shifter's own gate and well, the two ends of its output
-diode, run side by side. The coupling of the picoamp nets, from
-`signoff extract` of replica_bias (extracted layout) before and after:
+right of replica_bias. In the channel, vss tracks separate six groups: vmid;
+well0 and gate0; well1, mid1 and gate1; well2, mid2 and gate2; replica_gate;
+drain. Within a group a shifter's own nets run side by side, because its well
+and gate follow its midpoint, so their coupling does not load it. In the rows,
+vss buses separate the picoamp buses of different shifters, and a vss bus runs
+between the follower gate buses of vmid and mid1 in the outer rows; the middle
+row's two follower gate buses are both mid2 and have none. The coupling of the
+picoamp nets, from `signoff extract` of replica_bias (extracted layout), in
+fF:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Previous layout
+     - Before the resize
+     - Resized, vss on both sides of every picoamp track
      - This layout
    * - mid1
-     - 23.9 fF total, 9.8 fF to vmid, 6.3 fF to mid2
-     - 40.4 fF total, 0.4 fF to vmid, 0.1 fF to mid2
+     - 23.9 total, 9.8 to vmid, 6.3 to mid2
+     - 40.4 total, 30.2 to vss, 0.4 to vmid, 0.1 to mid2
+     - 39.5 total, 25.7 to vss, 0.4 to vmid, 0.1 to mid2
+   * - mid2
+     - not recorded
+     - 35.4 total, 23.3 to vss
+     - 20.9 total, 8.6 to vss
    * - gate0
-     - 73.5 fF total, 19.3 fF to gate1
-     - 113.5 fF total, 0.7 fF to gate1
+     - 73.5 total, 19.3 to gate1
+     - 113.5 total, 0.7 to gate1
+     - 111.5 total, 0.7 to gate1
    * - gate1
-     - 65.7 fF total, 16.5 fF to gate2
-     - 115.3 fF total, 1.4 fF to gate2
+     - 65.7 total, 16.5 to gate2
+     - 115.3 total, 1.4 to gate2
+     - 107.4 total, 1.2 to gate2
 
-Most of the new totals are to vss and to the net's own well (22.4 fF from
-gate0 to well0, 23.5 fF from gate1 to well1). On mid1 5.3 fF is to up[1], the
-follower's own source. The previous figures are from the layout before the
-shifters were resized, extracted against its own schematic.
+Most of the totals are to vss and to the net's own well (32.1 fF from gate0 to
+well0, 23.2 fF from gate1 to well1). On mid1 5.3 fF is to up[1] and on mid2
+5.7 fF to up[2], each the follower's own source. The midpoint's capacitance to
+vss sets how far the chain rectifies a tone (failures note "Midpoint
+capacitance"), which is why the midpoint tracks lost their shields. The figures
+before the resize are from that layout, extracted against its own schematic.
 
 Wells against the estimate
 --------------------------

@@ -285,9 +285,9 @@ set y [expr {[lindex [well] 3] + 1.5}]
 # The rows run A B, C C, B A, so that the three shifters share one centroid, and the
 # right half of a row is the mirror image of the left. Each well has its tap strip along
 # the bottom, reached by one of its own stripes. The left MUP sits 1.2 higher so that
-# its gate bus passes the right one's 0.9 apart. No shield runs between them: the other
-# bus is vmid, which the buffer holds, or the same net, and a shield at the 0.6 pitch
-# would put more capacitance on the midpoint than vmid does at 0.9.
+# its gate bus passes the right one's with a vss shield between, except in the middle
+# row, where both are mid2. Without the shield mid1 put 7.5 fF onto vmid, which the
+# replica loop carries to every gate, and THD rose by 0.03 % at ss_cold.
 set follower_gates {vmid mid1 mid2}
 foreach pair {{0 1} {2 2} {1 0}} {
     lassign $pair first second
@@ -320,6 +320,9 @@ foreach pair {{0 1} {2 2} {1 0}} {
         set stripe [expr {$follower - $side * 4.145}]
         paint_box metal1 [expr {$stripe - 0.115}] [expr {$tap - 0.115}] [expr {$stripe + 0.115}] [dict get $levels up$k]
         set top [expr {max($top, [lindex [well] 3])}]
+        if {$side > 0 && $first != $second} {
+            attach vss [expr {$bottom + 5.78}] [expr {$follower - 1}]
+        }
 
         # output well
         set x1 [expr {$center + $side * 20.66}]
