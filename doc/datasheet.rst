@@ -47,7 +47,8 @@ Block diagram
        1000 um x 1 um a side in weak inversion, lvt output mirror
    * - pseudo_resistor
      - one chain pair: four pfet_01v8_lvt units of 2.25 um x 11.25 um in
-       series in one n-well, with a 3.5 um x 3.5 um MIM from the midpoint to vss
+       series in one n-well between dummy units, with a 3.5 um x 3.5 um MIM
+       from the midpoint to each end
    * - replica_bias
      - the replica (two halves of two chain units in parallel, drawn as a
        chain pair's row) held in saturation by its own loop, the trim

@@ -321,8 +321,9 @@ pseudo_resistor and replica_bias extracted.
        reviewer's stand-in reached 0.495 at ff_hot and 0.51 at ff_hot with
        trim code 7.
      - moderate
-     - The midpoint MIM is 3 um x 3 um (3.5 um since the resize for R7),
-       and the midpoint bench takes the
+     - The midpoint MIM is 3 um x 3 um (3.5 um since the resize for R7;
+       since the fix of R9 two 3.5 um MIMs from the midpoint to the pair's
+       ends), and the midpoint bench takes the
        worst of both pairs at trim codes 4, 0 and 7.
      - midpoint bench: midpoint_return at every corner and three codes
    * - 20
@@ -426,9 +427,12 @@ extracted core. Sign-off had passed on every configuration before this review.
        19.3 fF of it to gate1; mid1 23.9 fF).
      - moderate
      - The replica is drawn as the same four-unit row as a chain pair, with
-       dummy end units and the same well, taps and spacing, beside the chain
-       units, and vss tracks run between picoamp tracks and their
-       neighbours.
+       dummy end units and the same well, taps and spacing. Each dummy has
+       both diffusions on the stripe it shares and its gate on the well, so
+       it carries no current. vss tracks run between the picoamp tracks of
+       different shifters; a shifter's own midpoint, well and gate run side
+       by side, because a shield beside a midpoint track loads it (Design
+       failures, Midpoint capacitance).
      - the replica_bias layout script, and Layout of the core with the well
        edge distances of replica and chain units read from the GDS
    * - R9
@@ -438,11 +442,17 @@ extracted core. Sign-off had passed on every configuration before this review.
        With the chain replaced by a linear resistor THD was 0.11 %. A pair
        that tracks its own midpoint should make odd harmonics only.
      - moderate
-     - The second harmonic is traced to its cause and removed (one pair and
-       its shifter swept in common mode and differentially, the gate's
-       tracking gain, the well-to-midpoint offset).
-     - thd at every corner; THD against amplitude and frequency in the
-       Distortion records (make thd)
+     - The second harmonic was traced (one pair and its shifter swept
+       differentially, the gate's tracking gain on each polarity, the well's
+       offset from the midpoint, ideal substitutes one at a time): the taps'
+       knee at ss_cold and the chain's stored charge. On the resized core two
+       more causes were found and fixed: dummy gates on the end stripes, and
+       midpoint capacitance to vss, which made the pair rectify the tone. The
+       midpoint MIMs now go from the midpoint to the pair's ends. HD2 is
+       reduced, not removed (Chain wells and settle, Second harmonic).
+     - thd at every corner (0.68 to 0.87 % in the last sign-off run); THD
+       against amplitude and frequency in the Distortion records (make thd);
+       startup at every corner, which reads out's level under the tone
    * - R10
      - settle_switch's load node floated at 64 mV between pulses, so closing
        the switch pulled out to 0.30 V (tt) and kicked vfilt by -15 mV. The

@@ -373,7 +373,106 @@ Dummy gates on the chain row
 ----------------------------
 
 Dummy end units with their gates on the well and both diffusions on the shared
-stripe failed LVS (six devices in the layout, four in the schematic), because
-the sign-off's LVS drops only dummies whose source, drain and gate sit on one
-net. Their gates now sit on the shared stripe, which still leaves them without
-channel current.
+stripe first failed LVS (six devices in the layout, four in the schematic),
+because the sign-off's LVS drops only dummies whose source, drain and gate sit
+on one net. Their gates were then put on the shared stripe, which passed LVS
+and left them without channel current, but hung each dummy's whole gate
+capacitance, nonlinear in weak inversion, between the end stripe (x, n or out)
+and the pair's well, which follows the midpoint. THD at 1 kHz and 2 mVpp rose to
+2.09 to 2.69 % over the five corners (full sign-off run of the extracted core),
+where every cell from its schematic gave 0.68 % at tt. Scratch runs of the tran
+bench at tt on the extracted core with the dummy gates moved in the netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy gates
+     - THD (%)
+     - Gain (dB)
+   * - on the end stripe (as drawn then)
+     - 2.356
+     - 40.09
+   * - on the well
+     - 1.076
+     - 40.57
+   * - on a 1.8 V source (vdd)
+     - 1.229
+     - 40.58
+
+The dummies are now devices of the schematics (MDA and MDB in pseudo_resistor,
+MDUM in replica_bias) with gate and body on the well and both diffusions on the
+end stripe, so LVS matches them and they still carry no channel current. A gate
+on vdd was not taken: the cell has no supply pin, and it gave the higher THD.
+Even on the well, the dummies cost 0.15 % of THD at ff_hot (1.011 against
+0.858 % without them, scratch runs with the midpoint MIMs to vss), because the
+dummy at n loads the node between the pairs; the midpoint MIMs to the pair's
+ends (next note) took the rest.
+
+Midpoint capacitance
+--------------------
+
+With the dummies fixed, THD was still 1.08 % at tt and ss_cold, and the
+start-up row read 1000 ms (never started) at ss_cold, ss_hot, ff_cold and at
+15 of the 20 samples at tt. The channel did start within about 2 ms; out then
+settled 7.7 to 15.1 mV below its operating point without a tone (scratch run of
+the startup bench, 20 samples at tt), outside the row's 10 mV band. Each pair
+rectifies the 100 mV tone on out. A capacitance from the midpoint to vss keeps
+the midpoint from following the mean of its ends at 1 kHz, so the half whose
+far end is higher conducts more, the midpoint's mean rises (mid2 sat 10.5 mV
+above the mean of n and out at ss_cold), and out moves down until the chain's
+mean current is zero again. The same even-order term is most of the second
+harmonic. The layout had added to the 3.5 um midpoint MIM: the vss shields on
+both sides of each midpoint track of replica_bias and the shield between the
+two mid2 follower buses gave mid1 30.2 fF and mid2 23.3 fF to vss. Before the
+resize, out settled 5.3 mV (tt) and 8.6 mV (ss_cold) below its operating point.
+
+Scratch runs on the extracted core (dummy gates on the well; tran and startup
+benches at one corner each, midpoint bench at ff_hot, its worst corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Midpoint capacitance
+     - THD ss_cold / ff_cold / ff_hot (%)
+     - out below its operating point, ss_cold (mV)
+     - Midpoint return, ff_hot
+   * - shields beside every midpoint track, 3.5 um MIM to vss
+     - 1.082 / 1.155 (tt 1.076) / -
+     - 14.3
+     - 0.347
+   * - a shifter's own nets side by side, no shield in the middle row
+       (mid1 25.7 fF, mid2 8.6 fF to vss), 3.5 um MIM to vss
+     - 0.949 / 0.972 / -
+     - 10.5
+     - 0.355
+   * - the same, 3.0 um MIM to vss
+     - 0.915 / 0.934 / 1.039
+     - 8.7
+     - 0.391
+   * - the same, 2.5 um MIM to vss
+     - 0.891 / 0.905 / 1.011
+     - 7.3
+     - 0.429
+   * - the same, no shield between the vmid and mid1 follower buses
+       (mid1 11.7 fF to vss, 7.5 fF to vmid), 3.5 um MIM to vss
+     - 0.978 / 1.004 / -
+     - 10.2
+     - 0.355
+   * - own nets side by side, two 2.5 um MIMs, mid to each end
+     - 0.751 / - / 0.901
+     - 4.6
+     - 0.408
+   * - own nets side by side, two 3.5 um MIMs, mid to each end
+     - 0.697 / - / 0.855
+     - 4.6
+     - 0.331
+
+A MIM from mid to vss lowers the return ratio and raises the rectification;
+the two are tied as long as the capacitance goes to vss. Coupling to vmid is
+worse than to vss, because the replica loop carries vmid to every gate. The
+fix takes the midpoint's capacitance to the pair's own ends: two 3.5 um MIMs,
+mid to a and mid to b, which hold the midpoint at the mean of its ends at high
+frequency, and the shifter's own well and gate tracks beside its midpoint track
+in place of vss shields. The MIMs in series across the chain add to C2 where
+the MIM to vss took from it, so the gain at 1 kHz falls by 0.7 dB (40.45 to
+39.75 dB at ss_cold in the same scratch runs).

@@ -221,10 +221,14 @@ Currents are in fA; a positive junction current enters the node.
      - +11 (its end junction)
      - -72 (the settle short's junction to vss)
 
-Every dummy now has drain, gate and source on one stripe, so it leaks only
-through its junctions, 0.02 to 0.25 pA for a pfet dummy and 0.93 pA for the
-largest nfet dummy, against the 59 pA of an lvt unit with its gate on its
-well. The largest term is the nfet dummy of the sink row on
+These figures were taken while every dummy had drain, gate and source on one
+stripe; it then leaked only through its junctions, 0.02 to 0.25 pA for a pfet
+dummy and 0.93 pA for the largest nfet dummy, against the 59 pA of an lvt unit
+with its gate on its well and 80 mV across it. The pfet dummies' gates have
+since moved to the well with both diffusions still on the stripe, so they
+still carry no channel current and their junctions are the same; the table has
+not been run again on that layout, nor with the midpoint MIMs to the pair's
+ends. The largest term is the nfet dummy of the sink row on
 the replica drain, 0.93 pA to vss, so the replica carries 0.94 % more than the
 sink's channel at ff_hot, and the chain follows the replica. At x the cell's
 own well puts 0.12 pA in, and the chain's 0.05 pA away from x leaves x 97 uV

@@ -69,7 +69,7 @@ The core is drawn in Magic from one short Tcl script a cell under layout/ (`make
 The channel follows the Saitrak architecture with the changes below. Each was found by simulation and is described in Design failures, and the first two are taken up in Design review.
 
 - While settle is high, settle_switch ties x to out and the OTA runs at unity feedback, which holds x at vfilt plus the OTA's own offset and empties C2. The reference filter's short opens first when settle falls, and the x to out switch follows a few microseconds later, so out starts from its operating point. The chain gates are no longer pulled down. A second switch on the same gate loads out with gate capacitance during the pulse, for the unity loop's margin. Chain wells and settle explains the sequence.
-- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, a little above their midpoint (Chain wells and settle gives the lift), rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. A 3.5 um x 3.5 um MIM from each midpoint to vss holds the midpoint loop's return ratio under 0.5.
+- The n-wells of the chain pairs, of the replica unit and of the reference filter sit on the node between each level shifter's two diodes, a little above their midpoint (Chain wells and settle gives the lift), rather than on the midpoint. Their junctions to the substrate then load the shifters and not the picoamp nodes. Two 3.5 um x 3.5 um MIMs from each midpoint to the two ends of its pair hold the midpoint loop's return ratio under 0.5 and the midpoint at the mean of its ends, so that the pair does not rectify a tone.
 - The replica loop crosses over at 120 to 280 Hz, below the signal band, because with a faster loop the channel noise of its picoamp and nanoamp devices reached the chain gates.
 - I_F0 is about 37 pA, not 27 pA, because the kit's effective factor in R = 4 UT/(k I_F) is about 0.9, not the 1.25 that the architecture assumed (Design failures, Replica current above the plan).
 
