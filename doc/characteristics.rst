@@ -19,109 +19,151 @@ its conditions name.
      - Conditions
      - Source
    * - Midband gain at 1 kHz (dB)
-     - 39.95
-     - 40.07
-     - 40.18
+     - 39.69
+     - 39.85
+     - 39.91
      - at least 39, at most 41
      - every corner
      - extracted core
    * - High-pass -3 dB corner (Hz)
-     - 198.8
-     - 246.8
-     - 296
+     - 209.9
+     - 258.1
+     - 309.3
      - at least 150, at most 450
      - every corner
      - extracted core
+   * - High-pass -3 dB corner, 20 mismatch samples at every corner (Hz)
+     - 181.7
+     - 
+     - 332.8
+     - at least 150, at most 450
+     - mismatch samples at every corner
+     - extracted core
    * - Low-pass -3 dB corner (Hz)
-     - 25522
-     - 26270
-     - 26270
+     - 26365
+     - 27445
+     - 28027
      - at least 8000
      - every corner
      - extracted core
    * - Input-referred noise, 200 Hz to 10 kHz (uVrms)
-     - 3.921
-     - 4.219
-     - 4.728
+     - 3.929
+     - 4.235
+     - 4.76
      - at most 6
      - every corner
      - extracted core
    * - THD at 1 kHz, 2 mVpp input (%)
-     - 0.6429
-     - 0.6429
-     - 0.7679
+     - 0.6783
+     - 0.6783
+     - 0.8683
      - at most 1
      - every corner
      - extracted core
    * - Phase margin of the OTA loop (deg)
-     - 86.23
-     - 86.6
-     - 87.09
+     - 85.66
+     - 86.1
+     - 86.61
      - at least 55
      - every corner
      - extracted core
    * - Phase margin of the buffer loop (deg)
-     - 95.61
-     - 106
-     - 116
+     - 89.43
+     - 98.99
+     - 109.6
      - at least 55
      - every corner
      - extracted core
    * - Supply current at 1.8 V and 27 C (uA)
-     - 13.19
-     - 13.2
-     - 13.22
+     - 13.24
+     - 13.25
+     - 13.27
      - at most 15
      - tt, ss and ff at 1.8 V and 27 C
      - extracted core
    * - Transient gain of the whole channel at 1 kHz, typical corner (dB)
-     - 40.15
-     - 40.15
-     - 40.15
+     - 39.75
+     - 39.75
+     - 39.75
      - at least 39, at most 41
      - tt
      - extracted core
    * - Transient gain of the whole channel at 1 kHz (dB)
-     - 40.08
-     - 40.15
-     - 40.21
+     - 39.72
+     - 39.75
+     - 39.77
      - at least 39, at most 41
      - every corner
      - extracted core
    * - Output within 10 mV of its final level after the supply ramp (ms)
-     - 1.99
-     - 2.04
-     - 4.59
+     - 2.09
+     - 5.24
+     - 5.69
      - at most 10
      - every corner
      - extracted core
+   * - High-pass corner of the model against the transistors (%)
+     - 0.1661
+     - 0.8991
+     - 2.001
+     - at most 10
+     - 0, 27 and 70 C at every corner
+     - model against the extracted core
    * - High-pass corner after trim (Hz)
-     - 238.1
-     - 246.8
-     - 260.7
+     - 248.6
+     - 258.1
+     - 258.1
      - at least 200, at most 320
      - every corner
      - extracted core
    * - Input-referred supply rejection at 1 kHz (dB)
-     - 81.28
-     - 82.83
-     - 82.83
+     - 81.69
+     - 83.52
+     - 83.66
      - at least 40
      - every corner
      - extracted core
+   * - High-pass corner with the pseudo-resistor gate at a fixed voltage (Hz)
+     - 3.58
+     - 259.1
+     - 6593
+     - no limit
+     - 0, 27 and 70 C at every corner
+     - extracted core
+   * - High-pass corner with the replica-biased gate, same runs (Hz)
+     - 210
+     - 257.2
+     - 310.9
+     - no limit
+     - 0, 27 and 70 C at every corner
+     - extracted core
+   * - High-pass -3 dB corner, mean plus and minus three sigma of 20 mismatch samples at each corner (Hz)
+     - 174.7
+     - 
+     - 362.4
+     - at least 150, at most 450
+     - mismatch samples at every corner
+     - extracted core
    * - Phase margin of the OTA loop while settle is high and the reset switch ties x to out (deg)
-     - 59.87
-     - 62.98
-     - 64.04
+     - 59.88
+     - 63
+     - 64.06
      - at least 55
      - every corner
      - extracted core
    * - Phase margin of the buffer loop while settle is high (deg)
-     - 79.7
-     - 91.37
-     - 104.9
+     - 79.34
+     - 91.03
+     - 104.5
      - at least 55
      - every corner
+     - extracted core
+   * - Start-up after the supply ramp, 20 mismatch samples (ms)
+     - 4.94
+     - 
+     - 5.89
+     - at most 10
+     - mismatch samples at tt
      - extracted core
    * - Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point (ms)
      - 0
@@ -130,48 +172,6 @@ its conditions name.
      - at most 1
      - every corner
      - extracted core
-   * - Highest return ratio of either midpoint loop, broken at its level shifter input
-     - 0.2532
-     - 0.322
-     - 0.409
-     - at most 0.5
-     - every corner
-     - extracted core
-   * - Phase margin of the replica loop in the channel, trim code 4 (deg)
-     - 99.52
-     - 100.1
-     - 100.7
-     - at least 55
-     - every corner
-     - extracted core
-   * - Phase margin of the replica loop, trim code 0 (deg)
-     - 99.49
-     - 99.76
-     - 100.1
-     - at least 55
-     - every corner
-     - extracted core
-   * - Phase margin of the replica loop, trim code 7 (deg)
-     - 99.87
-     - 100.6
-     - 101.4
-     - at least 55
-     - every corner
-     - extracted core
-   * - High-pass -3 dB corner, 20 mismatch samples at every corner (Hz)
-     - 179.3
-     - 
-     - 325.3
-     - at least 150, at most 450
-     - mismatch samples at tt
-     - extracted core
-   * - Start-up after the supply ramp, 20 mismatch samples (ms)
-     - 1.99
-     - 
-     - 2.14
-     - at most 10
-     - mismatch samples at tt
-     - extracted core
    * - Settle release, 20 mismatch samples (ms)
      - 0
      - 
@@ -179,27 +179,48 @@ its conditions name.
      - at most 1
      - mismatch samples at tt
      - extracted core
-   * - High-pass corner with the pseudo-resistor gate at a fixed voltage (Hz)
-     - 3.357
-     - 251
-     - 6878
-     - no limit
-     - 0, 27 and 70 C at every corner
-     - extracted core
-   * - High-pass corner with the replica-biased gate, same runs (Hz)
-     - 189.9
-     - 235.2
-     - 281.4
-     - no limit
-     - 0, 27 and 70 C at every corner
-     - extracted core
-   * - High-pass corner of the model against the transistors (%)
-     - 0.6693
-     - 1.116
-     - 1.185
+   * - Largest distance of out from its operating point from 20 us after settle falls, with a 50 mV input step 0.2 ms into the pulse (mV)
+     - 0.6184
+     - 0.9861
+     - 6.226
      - at most 10
-     - 0, 27 and 70 C at every corner
-     - model against the extracted core
+     - every corner
+     - extracted core
+   * - Largest distance of out after settle release with an input step, 20 mismatch samples (mV)
+     - 0.4531
+     - 
+     - 1.102
+     - at most 10
+     - mismatch samples at tt
+     - extracted core
+   * - Highest return ratio of either midpoint loop, broken at its level shifter input
+     - 0.2082
+     - 0.2565
+     - 0.3211
+     - at most 0.5
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop in the channel, trim code 4 (deg)
+     - 97.95
+     - 98.62
+     - 99.36
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop, trim code 0 (deg)
+     - 98.07
+     - 98.22
+     - 98.48
+     - at least 55
+     - every corner
+     - extracted core
+   * - Phase margin of the replica loop, trim code 7 (deg)
+     - 98.63
+     - 99.67
+     - 101.1
+     - at least 55
+     - every corner
+     - extracted core
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -216,102 +237,102 @@ Figures at each corner
      - ff_hot
    * - Midband gain at 1 kHz
      - at least 39, at most 41 dB
-     - 40.07
-     - 40.18
-     - 40.13
-     - 39.99
-     - 39.95
+     - 39.85
+     - 39.78
+     - 39.92
+     - 39.69
+     - 39.9
    * - High-pass -3 dB corner
      - at least 150, at most 450 Hz
-     - 246.8
-     - 225.9
-     - 198.8
-     - 296
-     - 260.7
+     - 258.1
+     - 234.6
+     - 209.9
+     - 309.3
+     - 277.4
    * - Low-pass -3 dB corner
      - at least 8000 Hz
-     - 26270
-     - 25832
-     - 25522
-     - 26214
-     - 26190
+     - 27445
+     - 28027
+     - 26646
+     - 27756
+     - 26365
    * - Input-referred noise, 200 Hz to 10 kHz
      - at most 6 uVrms
-     - 4.219
-     - 3.921
-     - 4.317
-     - 4.301
-     - 4.728
+     - 4.235
+     - 3.929
+     - 4.33
+     - 4.326
+     - 4.76
    * - THD at 1 kHz, 2 mVpp input
      - at most 1 %
-     - 0.6429
-     - 0.7679
-     - 0.6936
-     - 0.6858
-     - 0.7432
+     - 0.6783
+     - 0.7084
+     - 0.6954
+     - 0.7456
+     - 0.8683
    * - Phase margin of the OTA loop
      - at least 55 deg
-     - 86.6
-     - 86.26
-     - 86.23
-     - 87.09
-     - 87.01
+     - 86.1
+     - 85.66
+     - 85.74
+     - 86.58
+     - 86.61
    * - Phase margin of the buffer loop
      - at least 55 deg
-     - 106
-     - 116
-     - 108
-     - 101.5
-     - 95.61
+     - 98.99
+     - 109.6
+     - 103.4
+     - 92.2
+     - 89.43
    * - Transient gain of the whole channel at 1 kHz, typical corner
      - at least 39, at most 41 dB
-     - 40.15
+     - 39.75
      - not run
      - not run
      - not run
      - not run
    * - Transient gain of the whole channel at 1 kHz
      - at least 39, at most 41 dB
-     - 40.15
-     - 40.21
-     - 40.2
-     - 40.08
-     - 40.08
+     - 39.75
+     - 39.77
+     - 39.76
+     - 39.72
+     - 39.72
    * - Output within 10 mV of its final level after the supply ramp
      - at most 10 ms
-     - 2.04
-     - 2.14
-     - 1.99
+     - 5.24
      - 2.09
-     - 4.59
+     - 5.69
+     - 4.44
+     - 4.34
    * - High-pass corner after trim
      - at least 200, at most 320 Hz
-     - 246.8
-     - 248
-     - 256.9
-     - 238.1
-     - 260.7
+     - 258.1
+     - 257.6
+     - 250.9
+     - 248.6
+     - 250.1
    * - Input-referred supply rejection at 1 kHz
      - at least 40 dB
-     - 82.83
-     - 81.55
-     - 82.71
-     - 81.37
-     - 81.28
+     - 83.52
+     - 82.3
+     - 83.66
+     - 81.69
+     - 81.73
    * - Phase margin of the OTA loop while settle is high and the reset switch ties x to out
      - at least 55 deg
-     - 62.98
-     - 59.87
-     - 59.89
-     - 64.04
-     - 63.26
+     - 63
+     - 59.88
+     - 59.91
+     - 64.06
+     - 63.29
    * - Phase margin of the buffer loop while settle is high
      - at least 55 deg
-     - 91.37
-     - 104.9
-     - 99.74
-     - 80.58
-     - 79.7
+     - 91.03
+     - 104.5
+     - 99.36
+     - 80.23
+     - 79.34
    * - Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point
      - at most 1 ms
      - 0
@@ -319,34 +340,41 @@ Figures at each corner
      - 0
      - 0
      - 0
+   * - Largest distance of out from its operating point from 20 us after settle falls, with a 50 mV input step 0.2 ms into the pulse
+     - at most 10 mV
+     - 0.9861
+     - 0.6184
+     - 0.836
+     - 6.226
+     - 3.696
    * - Highest return ratio of either midpoint loop, broken at its level shifter input
      - at most 0.5
-     - 0.322
-     - 0.2532
-     - 0.35
-     - 0.314
-     - 0.409
+     - 0.2565
+     - 0.2082
+     - 0.2729
+     - 0.2547
+     - 0.3211
    * - Phase margin of the replica loop in the channel, trim code 4
      - at least 55 deg
-     - 100.1
-     - 100.4
-     - 100.7
-     - 99.52
-     - 99.97
+     - 98.62
+     - 99.05
+     - 99.36
+     - 97.95
+     - 98.44
    * - Phase margin of the replica loop, trim code 0
      - at least 55 deg
-     - 99.76
-     - 99.81
-     - 100.1
-     - 99.49
-     - 99.97
+     - 98.22
+     - 98.24
+     - 98.48
+     - 98.07
+     - 98.48
    * - Phase margin of the replica loop, trim code 7
      - at least 55 deg
-     - 100.6
+     - 99.67
+     - 100.7
      - 101.1
-     - 101.4
-     - 99.87
-     - 100.4
+     - 98.63
+     - 99.32
 
 At 1.8 V and 27 C
 ~~~~~~~~~~~~~~~~~
@@ -361,9 +389,9 @@ At 1.8 V and 27 C
      - ff
    * - Supply current at 1.8 V and 27 C
      - at most 15 uA
-     - 13.2
-     - 13.19
-     - 13.22
+     - 13.25
+     - 13.24
+     - 13.27
 
 Mismatch
 ~~~~~~~~
@@ -380,14 +408,21 @@ Mismatch
      - ff_hot
    * - High-pass -3 dB corner, 20 mismatch samples at every corner
      - at least 150, at most 450 Hz
-     - 179.3 to 325.3
-     - not run
-     - not run
-     - not run
-     - not run
+     - 219.9 to 276.4
+     - 197.7 to 252.6
+     - 181.7 to 223.6
+     - 261 to 332.8
+     - 240.8 to 295.3
+   * - High-pass -3 dB corner, mean plus and minus three sigma of 20 mismatch samples at each corner
+     - at least 150, at most 450 Hz
+     - 210.2 to 299.7
+     - 188 to 275.2
+     - 174.7 to 240.6
+     - 248.4 to 362.4
+     - 231.4 to 317.4
    * - Start-up after the supply ramp, 20 mismatch samples
      - at most 10 ms
-     - 1.99 to 2.14
+     - 4.94 to 5.89
      - not run
      - not run
      - not run
@@ -395,6 +430,13 @@ Mismatch
    * - Settle release, 20 mismatch samples
      - at most 1 ms
      - 0 to 0
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Largest distance of out after settle release with an input step, 20 mismatch samples
+     - at most 10 mV
+     - 0.4531 to 1.102
      - not run
      - not run
      - not run
@@ -413,17 +455,17 @@ High-pass corner with the pseudo-resistor gate at a fixed voltage, in Hz (no lim
      - 27 C
      - 70 C
    * - tt, 1.8 V
-     - 48.54
-     - 251
-     - 1678
+     - 51.29
+     - 259.1
+     - 1658
    * - ss, 1.62 V
-     - 3.357
-     - 24.11
-     - 267.9
+     - 3.58
+     - 25.38
+     - 272.3
    * - ff, 1.98 V
-     - 544.3
-     - 1874
-     - 6878
+     - 566.7
+     - 1867
+     - 6593
 
 High-pass corner with the replica-biased gate, same runs, in Hz (no limit).
 
@@ -435,17 +477,17 @@ High-pass corner with the replica-biased gate, same runs, in Hz (no limit).
      - 27 C
      - 70 C
    * - tt, 1.8 V
-     - 243.5
-     - 235.2
-     - 217.9
+     - 271.5
+     - 257.2
+     - 238.1
    * - ss, 1.62 V
-     - 212.4
-     - 205.1
-     - 189.9
+     - 238.7
+     - 226.7
+     - 210
    * - ff, 1.98 V
-     - 281.4
-     - 272.1
-     - 252.4
+     - 310.9
+     - 294.1
+     - 272.3
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -472,94 +514,94 @@ over 200 Hz to 10 kHz, and the transistors' is the noise row above.
      - Model noise (uVrms)
    * - tt, 1.8 V
      - 0
-     - 260.4
-     - 257.6
-     - 1.098
-     - 40.09
-     - 40.1
-     - 25.52
-     - 26.11
-     - 4.043
+     - 267.8
+     - 268.2
+     - 0.1661
+     - 39.67
+     - 39.75
+     - 26.66
+     - 28.02
+     - 4.055
    * - tt, 1.8 V
      - 27
-     - 249.5
-     - 246.8
-     - 1.116
-     - 40.08
-     - 40.07
-     - 25.46
+     - 255.8
+     - 258.1
+     - 0.8991
+     - 39.66
+     - 39.85
+     - 26.61
+     - 27.45
+     - 4.205
+   * - tt, 1.8 V
+     - 70
+     - 236.4
+     - 240.4
+     - 1.652
+     - 39.65
+     - 39.92
+     - 26.17
+     - 26.62
+     - 4.482
+   * - ss, 1.62 V
+     - 0
+     - 234.2
+     - 234.6
+     - 0.1786
+     - 39.71
+     - 39.78
+     - 26.33
+     - 28.03
+     - 3.894
+   * - ss, 1.62 V
+     - 27
+     - 223.6
+     - 225.3
+     - 0.7942
+     - 39.7
+     - 39.86
      - 26.27
-     - 4.192
-   * - tt, 1.8 V
-     - 70
-     - 228.7
-     - 226.8
-     - 0.8355
-     - 40.07
-     - 40.05
-     - 25.05
-     - 25.93
-     - 4.467
-   * - ss, 1.62 V
-     - 0
-     - 228.5
-     - 225.9
-     - 1.144
-     - 40.17
-     - 40.18
-     - 25.04
-     - 25.83
-     - 3.885
-   * - ss, 1.62 V
-     - 27
-     - 218.8
-     - 216.3
-     - 1.185
-     - 40.16
-     - 40.15
-     - 25
-     - 25.96
-     - 4.028
+     - 27.54
+     - 4.037
    * - ss, 1.62 V
      - 70
-     - 200.7
-     - 198.8
-     - 0.9703
-     - 40.14
-     - 40.13
-     - 24.5
-     - 25.52
-     - 4.294
+     - 206.9
+     - 209.9
+     - 1.435
+     - 39.68
+     - 39.91
+     - 25.75
+     - 26.65
+     - 4.305
    * - ff, 1.98 V
      - 0
-     - 299
-     - 296
-     - 1.025
-     - 39.98
-     - 39.99
-     - 25.86
-     - 26.21
-     - 4.257
+     - 308.7
+     - 309.3
+     - 0.2014
+     - 39.6
+     - 39.69
+     - 26.83
+     - 27.76
+     - 4.272
    * - ff, 1.98 V
      - 27
-     - 286.4
-     - 283.6
-     - 1.01
-     - 39.98
-     - 39.96
-     - 25.83
-     - 26.44
-     - 4.412
+     - 294.7
+     - 297.8
+     - 1.043
+     - 39.6
+     - 39.83
+     - 26.81
+     - 27.12
+     - 4.428
    * - ff, 1.98 V
      - 70
-     - 262.4
-     - 260.7
-     - 0.6693
-     - 39.97
-     - 39.95
-     - 25.46
-     - 26.19
-     - 4.697
+     - 271.8
+     - 277.4
+     - 2.001
+     - 39.58
+     - 39.9
+     - 26.46
+     - 26.37
+     - 4.716
 
 Voltages at the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -574,15 +616,15 @@ Voltages at the operating point
      - ff_cold
      - ff_hot
    * - iref_v
-     - 0.713
-     - 0.479
-     - 0.588
-     - 0.863
-     - 0.971
+     - 0.688
+     - 0.458
+     - 0.561
+     - 0.839
+     - 0.943
    * - out_v
      - 0.500
      - 0.500
-     - 0.501
+     - 0.500
      - 0.500
      - 0.500
    * - x_v
@@ -612,26 +654,26 @@ Supply current by block
      - settle (uA)
      - total (uA)
    * - tt
-     - 10.425
+     - 10.420
      - 1.978
-     - 0.097
+     - 0.156
      - 0.701
      - 0.000
-     - 13.201
+     - 13.255
    * - ss
-     - 10.418
-     - 1.973
-     - 0.096
+     - 10.414
+     - 1.972
+     - 0.157
      - 0.701
      - 0.000
-     - 13.188
+     - 13.244
    * - ff
-     - 10.431
-     - 1.984
-     - 0.097
+     - 10.426
+     - 1.983
+     - 0.155
      - 0.701
      - 0.002
-     - 13.215
+     - 13.267
 
 Noise efficiency factor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,12 +685,12 @@ Noise efficiency factor
      - Current (uA)
      - NEF
    * - whole channel
-     - 13.201
-     - 5.97
+     - 13.255
+     - 6.00
    * - OTA alone
-     - 10.425
-     - 5.30
+     - 10.420
+     - 5.32
 
 NEF = v_ni sqrt(2 I / (pi U_T 4kT BW)), with the tt corner's input-referred
-noise (4.219 uVrms), U_T and kT at 27 C, and BW = 9.8 kHz, the band
+noise (4.235 uVrms), U_T and kT at 27 C, and BW = 9.8 kHz, the band
 over which the noise row integrates.

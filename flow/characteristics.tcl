@@ -84,6 +84,42 @@ proc characteristics::read_corners {text} {
     return $corners
 }
 
+# fields of one comma-separated line; a field in double quotes may hold commas,
+# and "" inside it stands for one quote
+proc characteristics::csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set k 0} {$k < $length} {incr k} {
+        set char [string index $line $k]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line [expr {$k + 1}]] eq "\""} {
+                    append field "\""
+                    incr k
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\"" && $field eq ""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unterminated quote in: $line"
+    }
+    lappend fields $field
+    return $fields
+}
+
 # row -> where -> value, in the order of the file
 proc characteristics::read_values {text} {
     set lines [split [string trim $text] \n]
@@ -92,12 +128,39 @@ proc characteristics::read_values {text} {
     }
     set values {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        if {[catch {csv_fields $line} fields]} {
+            error "unparsed values line: $line"
+        }
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             error "unparsed values line: $line"
         }
         lassign $fields row where value
+        # a 3sigma row gives mean minus and plus three sigma under one place;
+        # they are kept as CORNER 3sigma low and CORNER 3sigma high
+        if {[regexp {^(\S+), 3sigma of [0-9]+ samples$} $where -> corner]} {
+            set low "$corner 3sigma low"
+            set high "$corner 3sigma high"
+            if {[dict exists $values $row $high]} {
+                error "a third 3sigma value: $line"
+            }
+            if {![dict exists $values $row $low]} {
+                dict set values $row $low $value
+            } elseif {$value >= [dict get $values $row $low]} {
+                dict set values $row $high $value
+            } else {
+                dict set values $row $high [dict get $values $row $low]
+                dict set values $row $low $value
+            }
+            continue
+        }
         dict set values $row $where $value
+    }
+    dict for {row wheres} $values {
+        foreach where [dict keys $wheres] {
+            if {[regexp {^(\S+) 3sigma low$} $where -> corner] && ![dict exists $wheres "$corner 3sigma high"]} {
+                error "row $row has one 3sigma value at $corner"
+            }
+        }
     }
     if {[dict size $values] == 0} {
         error "values file holds no figure"
@@ -239,7 +302,7 @@ proc characteristics::relabel {names corners keys} {
 
 # where a value was taken, in words
 proc characteristics::place {where corners} {
-    set corner [lindex $where 0]
+    set corner [string trimright [lindex $where 0] ,]
     if {![dict exists $corners $corner]} {
         error "unknown corner in \"$where\""
     }
@@ -248,6 +311,9 @@ proc characteristics::place {where corners} {
     }
     if {[regexp {^\S+ sample ([0-9]+)$} $where -> sample]} {
         return "$corner, sample $sample"
+    }
+    if {[regexp {^\S+, 3sigma of ([0-9]+) samples$} $where -> count]} {
+        return "[string trimright $corner ,], 3 sigma of $count samples"
     }
     set vdd [dict get $corners $corner vdd]
     set temp [dict get $corners $corner temp]
@@ -279,7 +345,7 @@ proc characteristics::conditions {wheres corners} {
         if {$process ni $processes} {
             lappend processes $process
         }
-        if {[regexp { sample [0-9]+$} $where]} {
+        if {[regexp { sample [0-9]+$| 3sigma (low|high)$} $where]} {
             set sampled 1
         }
         if {[regexp {temp=(-?[0-9.]+)} $where -> temp] && [format %g $temp] ni $temps} {
@@ -312,7 +378,7 @@ proc characteristics::conditions {wheres corners} {
 proc characteristics::typical {wheres corners} {
     set temp [dict get $corners tt temp]
     dict for {where value} $wheres {
-        if {[lindex $where 0] ne "tt" || [regexp { sample } $where]} {
+        if {[lindex $where 0] ne "tt" || [regexp { sample | 3sigma } $where]} {
             continue
         }
         if {[regexp {temp=(-?[0-9.]+)} $where -> own] && $own != $temp} {
@@ -421,7 +487,7 @@ proc characteristics::write {spec split output readme} {
             set where ""
         }
         set at_tt [expr {$nominal eq "" ? "" : [string trim "$nominal $unit"]}]
-        set samples [dict values [dict filter $wheres key {tt sample *}]]
+        set samples [dict values [dict filter $wheres key {tt sample *} {tt 3sigma *}]]
         if {$nominal eq "" && [llength $samples]} {
             lassign [span $samples] least greatest
             set at_tt [string trim "[figure $least] to [figure $greatest] $unit"]
@@ -432,7 +498,7 @@ proc characteristics::write {spec split output readme} {
         set keys [dict keys $wheres]
         if {$row eq "model_hp_agreement"} {
             set agreement $entry
-        } elseif {[lsearch -regexp $keys { sample }] >= 0} {
+        } elseif {[lsearch -regexp $keys { sample | 3sigma }] >= 0} {
             lappend sampled $entry
         } elseif {[lsearch -glob $keys {* vdd=*}] >= 0} {
             lappend fixed $entry
@@ -501,7 +567,7 @@ proc characteristics::write {spec split output readme} {
         foreach corner $corners {
             set numbers {}
             dict for {where value} [dict get $values $row] {
-                if {[regexp "^$corner sample \[0-9\]+$" $where]} {
+                if {[regexp "^$corner (sample \[0-9\]+|3sigma (low|high))$" $where]} {
                     lappend numbers $value
                 }
             }

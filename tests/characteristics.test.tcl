@@ -19,6 +19,13 @@ check values_read {dict get [characteristics::read_values [case characteristics_
 check values_garbled {characteristics::read_values [case characteristics_values_garbled.csv]} error
 check values_no_header {characteristics::read_values "gain_1k,tt,40.1,dB,schematic"} error
 check values_missing {case no_such_values.csv} error
+check values_quoted {dict get [characteristics::read_values [case characteristics_values_quoted.csv]] note_row {tt, with "a" comma}} 174.7
+check values_3sigma_low_first {dict get [characteristics::read_values [case characteristics_values_3sigma.csv]] hp_corner_3sigma "tt 3sigma low"} 210.2
+check values_3sigma_high_first {dict get [characteristics::read_values [case characteristics_values_3sigma.csv]] hp_corner_3sigma "ss_hot 3sigma low"} 174.7
+check values_3sigma_high {dict get [characteristics::read_values [case characteristics_values_3sigma.csv]] hp_corner_3sigma "ss_hot 3sigma high"} 240.6
+check values_3sigma_single {characteristics::read_values [case characteristics_values_3sigma_single.csv]} error
+check values_open_quote {characteristics::read_values [case characteristics_values_open_quote.csv]} error
+check csv_doubled_quote {characteristics::csv_fields {a,"say ""x"", y",c}} {a {say "x", y} c}
 check split_read {dict get [characteristics::read_split [case characteristics_split.txt]] ss_cold total} 13.188
 check split_short_line {characteristics::read_split [case characteristics_split_short.txt]} error
 check model_run_read {dict get [characteristics::read_model [file join $here cases characteristics_model.txt]] transistor_f_hp_hz} 250
@@ -37,6 +44,8 @@ check corners_no_process {characteristics::read_corners [case characteristics_co
 
 check place_corner {characteristics::place ff_cold $places} ff_cold
 check place_sample {characteristics::place "ss_hot sample 10" $places} "ss_hot, sample 10"
+check place_3sigma {characteristics::place "ss_hot, 3sigma of 20 samples" $places} "ss_hot, 3 sigma of 20 samples"
+check place_3sigma_unknown {characteristics::place "warm, 3sigma of 20 samples" $places} error
 check place_fixed {characteristics::place "ss_cold temp=27 vdd=1.8" $places} "ss, 1.8 V, 27 C"
 check place_temperature {characteristics::place "ff_hot temp=0.0" $places} "ff, 1.98 V, 0 C"
 check place_garbled {characteristics::place "tt volts=1.8" $places} error
