@@ -505,3 +505,17 @@ and trim brings each within 200 to 320 Hz. A 5 pF load keeps f_lp at
 11.2 kHz and the settle loop at 60.7 deg at ss_cold. The model agrees at
 held-out conditions within 1.1 % on the high-pass corner, 0.02 dB on gain,
 3.5 % on the low-pass corner and 1.1 % on noise.
+
+Outcome of R7 to R12, from the last `signoff run signoff/saitrak.toml`
+(extracted ota, pseudo_resistor and replica_bias, the other cells from their
+schematics; SIGNOFF PASS, every row met at every corner): the corner's 20
+samples span 181.7 to 332.8 Hz over the five corners with sigma 5.2 to 6.3 %
+of the mean, and mean minus and plus three sigma stay within 174.7 and
+362.4 Hz; THD is 0.68 to 0.87 %; start-up takes 2.09 to 5.69 ms at the
+corners and 4.94 to 5.89 ms over the 20 samples at tt; release_peak_mv is at
+most 6.2 mV; the midpoint return ratio is at most 0.32; the replica loop keeps
+97.9 deg or more. The resize and the redrawn replica first broke THD (2.09 to
+2.69 %) and start-up (out settled up to 15 mV below its operating point under
+the tone); Design failures gives the two causes, the dummy gates and the
+midpoint capacitance, and their fixes. The figures by corner are in the
+README's results and in Electrical characteristics.

@@ -33,28 +33,28 @@ single bin, so the recorded density scatters there by about 20 %.
      - Model, recorded (nV/rtHz)
      - Model, expected (nV/rtHz)
    * - 1
-     - 16722
-     - 13613
+     - 17325
+     - 14139
    * - 10
-     - 1226
-     - 1379
+     - 1270
+     - 1428
    * - 100
-     - 166
-     - 172
+     - 170
+     - 176
    * - 1000
-     - 50.4
-     - 50.6
+     - 50.5
+     - 50.8
    * - 10000
      - 38.3
-     - 38.4
+     - 38.5
    * - 20000
      - 37.7
      - 37.8
 
 Over 200 Hz to 10 kHz the record integrates to
-4.27 uVrms, and the model bench's
-shorter run (two records of 131 ms) gives 4.19 uVrms.
-The transistors' figure from .noise over the same band is 4.22 uVrms
+4.28 uVrms, and the model bench's
+shorter run (two records of 131 ms) gives 4.20 uVrms.
+The transistors' figure from .noise over the same band is 4.24 uVrms
 (`signoff sim signoff/saitrak.toml noise --corner tt`, with the same cells
 extracted). The model carries the ota and the chain only, so the buffer,
 filter, replica and source shares are missing from it.
@@ -72,23 +72,23 @@ plot (`make plots`, flow/plot_noise.py on build/model_records/noise_density.txt)
    * - C2 (fF)
      - 206.05
    * - Added to C2 by the chain, wiring and switch (fF)
-     - -7.7566
+     - 1.7049
    * - Shunt at x (pF)
-     - 1.8726
+     - 1.8697
    * - Shunt at out besides the load (fF)
-     - 283.86
+     - 278.55
    * - Chain resistance (GOhm)
-     - 3.1709
+     - 2.954
    * - OTA gm (uS)
-     - 44.841
+     - 44.824
    * - OTA output conductance (nS)
-     - 2.3933
+     - 2.3977
    * - OTA white noise (nV/rtHz)
-     - 33.693
+     - 33.701
    * - OTA 1/f corner (Hz)
-     - 734.85
+     - 734.59
    * - Chain noise current (fA/rtHz)
-     - 1.7338
+     - 1.7994
 
 High-pass corner over trim and temperature
 ------------------------------------------

@@ -6,8 +6,8 @@ Distortion records
 The specification limits THD to 1 % at 1 kHz and 2 mVpp only. The two sweeps
 below record how far the channel stands from that point in input amplitude and
 in frequency. They gate nothing, and every point over 1 % is marked as over.
-Over 1 % are the points at 3, 4 and 5 mVpp and at 250 Hz at tt, and the points
-at 3, 4 and 5 mVpp and at 100, 250, 500 and 5000 Hz at ss_cold.
+Over 1 % are the points at 4 and 5 mVpp and at 250 Hz at tt, and the points at
+3, 4 and 5 mVpp and at 250 and 500 Hz at ff_hot.
 
 THD grows steeply with the swing and is highest near the 250 Hz corner, where
 the pseudo-resistor chain across C2 carries as much of the feedback current as
@@ -15,7 +15,7 @@ C2 itself. Out's mean moves down as the swing and the frequency grow, which
 takes up part of the output range, so the tables give it beside THD and gain.
 The design review of the first channel, on that channel's schematic, found the
 1 % limit reached near 2.8 mVpp at ss_cold and 0.98 % at 250 Hz at tt. This
-channel reaches 1 % near 2.4 mVpp at ss_cold and gives 1.13 % at 250 Hz at tt.
+channel reaches 1 % near 2.8 mVpp at ff_hot and gives 1.04 % at 250 Hz at tt.
 
 Every figure was simulated on the transistors by `make thd` (flow/records.tcl,
 `signoff sim` on flow/records.toml with benches/records/thd.sp), with the ota,
@@ -25,18 +25,18 @@ at the operating point. THD (ten harmonics) and gain come from ngspice's
 fourier over one whole period that begins at 11 ms or after two periods,
 whichever is later, with a largest step of 2 us or 1/500 of the period. At
 1 kHz and 2 mVpp this is the sign-off tran bench's run. Out's mean moved by at
-most 0.24 mV between the window and the period before it (ss_cold, 5 mVpp and
+most 0.071 mV between the window and the period before it (tt, 5 mVpp and
 1000 Hz).
 
-At 1 kHz and 2 mVpp the five corners give 0.643 % (tt), 0.768 % (ss_cold),
-0.694 % (ss_hot), 0.686 % (ff_cold), 0.743 % (ff_hot). The sweeps were run at
-tt and at the worst of these, ss_cold, and not at the other corners.
+At 1 kHz and 2 mVpp the five corners give 0.678 % (tt), 0.708 % (ss_cold),
+0.695 % (ss_hot), 0.746 % (ff_cold), 0.868 % (ff_hot). The sweeps were run at
+tt and at the worst of these, ff_hot, and not at the other corners.
 
 Amplitude
 ---------
 
-THD and gain at 1 kHz. THD reaches 1 % near 2.9 mVpp at tt and near 2.4 mVpp at
-ss_cold.
+THD and gain at 1 kHz. THD reaches 1 % near 3.1 mVpp at tt and near 2.8 mVpp at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -45,51 +45,51 @@ ss_cold.
      - THD tt (%)
      - Gain tt (dB)
      - Mean of out tt (V)
-     - THD ss_cold (%)
-     - Gain ss_cold (dB)
-     - Mean of out ss_cold (V)
+     - THD ff_hot (%)
+     - Gain ff_hot (dB)
+     - Mean of out ff_hot (V)
    * - 0.5
-     - 0.492
-     - 40.13
+     - 0.524
+     - 39.75
      - 0.500
-     - 0.351
-     - 40.20
+     - 0.903
+     - 39.71
      - 0.500
    * - 1
-     - 0.484
-     - 40.13
+     - 0.545
+     - 39.75
      - 0.499
-     - 0.428
-     - 40.20
-     - 0.498
+     - 0.864
+     - 39.71
+     - 0.499
    * - 2
-     - 0.643
-     - 40.15
-     - 0.495
-     - 0.768
-     - 40.21
-     - 0.492
+     - 0.678
+     - 39.75
+     - 0.497
+     - 0.868
+     - 39.72
+     - 0.497
    * - 3
-     - 1.04 (over 1 %)
-     - 40.14
-     - 0.486
-     - 1.36 (over 1 %)
-     - 40.16
-     - 0.477
+     - 0.931
+     - 39.73
+     - 0.493
+     - 1.02 (over 1 %)
+     - 39.70
+     - 0.493
    * - 4
-     - 2.54 (over 1 %)
-     - 39.97
-     - 0.472
-     - 3.47 (over 1 %)
-     - 39.91
-     - 0.459
+     - 1.61 (over 1 %)
+     - 39.64
+     - 0.486
+     - 1.67 (over 1 %)
+     - 39.62
+     - 0.487
    * - 5
-     - 6.29 (over 1 %)
-     - 39.56
-     - 0.460
-     - 8 (over 1 %)
+     - 3.78 (over 1 %)
+     - 39.41
+     - 0.480
+     - 3.95 (over 1 %)
      - 39.37
-     - 0.444
+     - 0.481
 
 The plot shows the same runs (`make plots`, flow/plot_thd.py on
 build/records/thd.txt).
@@ -109,48 +109,48 @@ THD and gain at 2 mVpp. Below 1 kHz the gain follows the high-pass response.
      - THD tt (%)
      - Gain tt (dB)
      - Mean of out tt (V)
-     - THD ss_cold (%)
-     - Gain ss_cold (dB)
-     - Mean of out ss_cold (V)
+     - THD ff_hot (%)
+     - Gain ff_hot (dB)
+     - Mean of out ff_hot (V)
    * - 100
-     - 0.787
-     - 31.83
+     - 0.663
+     - 31.23
      - 0.500
-     - 1.32 (over 1 %)
-     - 32.63
-     - 0.499
+     - 0.716
+     - 30.65
+     - 0.500
    * - 250
-     - 1.13 (over 1 %)
-     - 37.68
+     - 1.04 (over 1 %)
+     - 37.15
      - 0.499
-     - 1.68 (over 1 %)
-     - 38.18
-     - 0.497
+     - 1.08 (over 1 %)
+     - 36.76
+     - 0.499
    * - 500
      - 0.879
-     - 39.60
-     - 0.498
-     - 1.17 (over 1 %)
-     - 39.79
-     - 0.495
+     - 39.15
+     - 0.499
+     - 1.01 (over 1 %)
+     - 39.00
+     - 0.499
    * - 1000
-     - 0.643
-     - 40.15
-     - 0.495
-     - 0.768
-     - 40.21
-     - 0.492
+     - 0.678
+     - 39.75
+     - 0.497
+     - 0.868
+     - 39.72
+     - 0.497
    * - 2000
-     - 0.653
-     - 40.21
-     - 0.487
-     - 0.738
-     - 40.21
-     - 0.481
-   * - 5000
-     - 0.937
+     - 0.61
      - 39.87
-     - 0.463
-     - 1.14 (over 1 %)
-     - 39.86
-     - 0.458
+     - 0.493
+     - 0.777
+     - 39.87
+     - 0.494
+   * - 5000
+     - 0.721
+     - 39.76
+     - 0.483
+     - 0.786
+     - 39.75
+     - 0.482

@@ -28,93 +28,93 @@ tt, 1.8 V
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 158.8
-     - 184.4
-     - 209.9
-     - 235.2
-     - 260.4
-     - 285.5
-     - 310.4
-     - 335.3
-     - 4
-     - 260.4
-   * - 10
-     - 156.2
-     - 181.5
-     - 206.6
-     - 231.6
-     - 256.4
-     - 281.1
-     - 305.7
-     - 330.2
-     - 4
-     - 256.4
-   * - 20
-     - 153.7
-     - 178.6
-     - 203.3
-     - 227.9
-     - 252.3
-     - 276.7
-     - 301.0
-     - 325.1
-     - 4
-     - 252.3
-   * - 30
-     - 151.2
-     - 175.6
-     - 200.0
-     - 224.2
-     - 248.3
-     - 272.3
-     - 296.2
-     - 319.9
-     - 4
-     - 248.3
-   * - 40
-     - 148.6
-     - 172.7
-     - 196.7
-     - 220.5
-     - 244.2
+     - 163.3
+     - 189.6
+     - 215.8
+     - 241.9
      - 267.8
-     - 291.4
-     - 314.7
+     - 293.6
+     - 319.2
+     - 344.6
+     - 3
+     - 241.9
+   * - 10
+     - 160.4
+     - 186.4
+     - 212.2
+     - 237.8
+     - 263.3
+     - 288.7
+     - 313.9
+     - 339.0
+     - 3
+     - 237.8
+   * - 20
+     - 157.7
+     - 183.2
+     - 208.5
+     - 233.8
+     - 258.9
+     - 283.8
+     - 308.7
+     - 333.3
      - 4
-     - 244.2
+     - 258.9
+   * - 30
+     - 154.9
+     - 180.0
+     - 204.9
+     - 229.7
+     - 254.4
+     - 279.0
+     - 303.4
+     - 327.7
+     - 4
+     - 254.4
+   * - 40
+     - 152.2
+     - 176.8
+     - 201.3
+     - 225.8
+     - 250.0
+     - 274.2
+     - 298.2
+     - 322.1
+     - 4
+     - 250.0
    * - 50
-     - 146.1
-     - 169.7
-     - 193.2
-     - 216.7
-     - 240.0
-     - 263.2
-     - 286.4
-     - 309.4
+     - 149.6
+     - 173.8
+     - 197.8
+     - 221.8
+     - 245.7
+     - 269.4
+     - 293.0
+     - 316.5
      - 4
-     - 240.0
+     - 245.7
    * - 60
-     - 143.2
-     - 166.4
-     - 189.5
-     - 212.4
-     - 235.3
-     - 258.1
-     - 280.7
-     - 303.2
-     - 5
-     - 258.1
+     - 147.1
+     - 170.8
+     - 194.4
+     - 217.9
+     - 241.3
+     - 264.6
+     - 287.8
+     - 310.8
+     - 4
+     - 241.3
    * - 70
-     - 139.5
-     - 161.9
-     - 184.3
-     - 206.6
-     - 228.7
-     - 250.8
-     - 272.8
-     - 294.7
+     - 144.5
+     - 167.6
+     - 190.6
+     - 213.6
+     - 236.4
+     - 259.1
+     - 281.7
+     - 304.2
      - 5
-     - 250.8
+     - 259.1
 
 ss, 1.62 V, res and cap high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -134,93 +134,93 @@ ss, 1.62 V, res and cap high
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 139.0
-     - 161.6
-     - 184.0
-     - 206.3
-     - 228.5
-     - 250.5
-     - 272.5
-     - 294.3
+     - 142.5
+     - 165.6
+     - 188.6
+     - 211.4
+     - 234.2
+     - 256.7
+     - 279.1
+     - 301.4
      - 5
-     - 250.5
+     - 256.7
    * - 10
-     - 136.8
-     - 159.0
-     - 181.1
-     - 203.0
-     - 224.9
-     - 246.7
-     - 268.3
-     - 289.8
+     - 140.0
+     - 162.7
+     - 185.3
+     - 207.8
+     - 230.2
+     - 252.4
+     - 274.5
+     - 296.4
      - 5
-     - 246.7
+     - 252.4
    * - 20
-     - 134.6
-     - 156.4
-     - 178.2
-     - 199.8
-     - 221.3
-     - 242.8
-     - 264.1
-     - 285.3
+     - 137.6
+     - 159.9
+     - 182.2
+     - 204.3
+     - 226.3
+     - 248.2
+     - 269.9
+     - 291.5
      - 5
-     - 242.8
+     - 248.2
    * - 30
-     - 132.3
-     - 153.8
-     - 175.3
-     - 196.6
-     - 217.8
-     - 238.9
-     - 259.9
-     - 280.8
-     - 6
-     - 259.9
+     - 135.2
+     - 157.1
+     - 179.0
+     - 200.8
+     - 222.4
+     - 243.9
+     - 265.3
+     - 286.6
+     - 5
+     - 243.9
    * - 40
-     - 130.1
-     - 151.3
-     - 172.4
-     - 193.3
-     - 214.2
-     - 235.0
-     - 255.7
-     - 276.3
-     - 6
-     - 255.7
+     - 132.8
+     - 154.4
+     - 175.9
+     - 197.3
+     - 218.6
+     - 239.8
+     - 260.8
+     - 281.7
+     - 5
+     - 239.8
    * - 50
-     - 127.9
-     - 148.7
-     - 169.4
-     - 190.0
-     - 210.6
-     - 231.0
-     - 251.3
-     - 271.6
+     - 130.6
+     - 151.8
+     - 172.9
+     - 193.9
+     - 214.8
+     - 235.6
+     - 256.3
+     - 276.9
      - 6
-     - 251.3
+     - 256.3
    * - 60
-     - 125.5
-     - 145.8
-     - 166.1
-     - 186.3
-     - 206.4
-     - 226.5
-     - 246.4
+     - 128.4
+     - 149.2
+     - 169.9
+     - 190.6
+     - 211.1
+     - 231.5
+     - 251.8
+     - 271.9
+     - 6
+     - 251.8
+   * - 70
+     - 126.3
+     - 146.6
+     - 166.8
+     - 186.9
+     - 206.9
+     - 226.8
+     - 246.6
      - 266.2
      - 6
-     - 246.4
-   * - 70
-     - 122.2
-     - 141.9
-     - 161.6
-     - 181.2
-     - 200.7
-     - 220.1
-     - 239.5
-     - 258.7
-     - 7
-     - 258.7
+     - 246.6
 
 ff, 1.98 V, res and cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,91 +240,91 @@ ff, 1.98 V, res and cap low
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 182.8
-     - 212.1
-     - 241.2
-     - 270.2
-     - 299.0
-     - 327.6
-     - 356.1
-     - 384.5
+     - 188.8
+     - 219.0
+     - 249.1
+     - 279.0
+     - 308.7
+     - 338.2
+     - 367.6
+     - 396.9
      - 2
-     - 241.2
+     - 249.1
    * - 10
-     - 179.8
-     - 208.7
-     - 237.4
-     - 266.0
-     - 294.4
-     - 322.6
-     - 350.7
-     - 378.6
+     - 185.5
+     - 215.2
+     - 244.8
+     - 274.2
+     - 303.5
+     - 332.6
+     - 361.6
+     - 390.3
      - 2
-     - 237.4
+     - 244.8
    * - 20
-     - 176.9
-     - 205.3
-     - 233.6
-     - 261.7
-     - 289.7
-     - 317.5
-     - 345.2
-     - 372.8
-     - 3
-     - 261.7
+     - 182.2
+     - 211.5
+     - 240.6
+     - 269.5
+     - 298.3
+     - 326.9
+     - 355.4
+     - 383.8
+     - 2
+     - 240.6
    * - 30
-     - 173.9
-     - 201.9
-     - 229.8
-     - 257.5
-     - 285.0
-     - 312.4
-     - 339.7
-     - 366.8
-     - 3
-     - 257.5
+     - 179.0
+     - 207.8
+     - 236.3
+     - 264.8
+     - 293.1
+     - 321.3
+     - 349.3
+     - 377.2
+     - 2
+     - 236.3
    * - 40
-     - 171.0
-     - 198.6
-     - 225.9
-     - 253.2
-     - 280.3
-     - 307.2
-     - 334.1
-     - 360.8
+     - 175.8
+     - 204.1
+     - 232.2
+     - 260.1
+     - 288.0
+     - 315.7
+     - 343.2
+     - 370.6
      - 3
-     - 253.2
+     - 260.1
    * - 50
-     - 168.1
-     - 195.1
-     - 222.0
-     - 248.8
-     - 275.4
-     - 301.9
-     - 328.3
-     - 354.6
+     - 172.7
+     - 200.5
+     - 228.1
+     - 255.5
+     - 282.9
+     - 310.1
+     - 337.1
+     - 364.1
      - 3
-     - 248.8
+     - 255.5
    * - 60
-     - 164.8
-     - 191.3
-     - 217.6
-     - 243.8
-     - 270.0
-     - 295.9
-     - 321.8
-     - 347.6
+     - 169.8
+     - 196.9
+     - 223.9
+     - 250.9
+     - 277.7
+     - 304.3
+     - 330.9
+     - 357.3
      - 3
-     - 243.8
+     - 250.9
    * - 70
-     - 160.4
-     - 186.1
-     - 211.7
-     - 237.1
-     - 262.4
-     - 287.6
-     - 312.7
-     - 337.7
-     - 4
-     - 262.4
+     - 166.7
+     - 193.2
+     - 219.5
+     - 245.7
+     - 271.8
+     - 297.8
+     - 323.7
+     - 349.4
+     - 3
+     - 245.7
 

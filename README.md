@@ -61,7 +61,7 @@ The high-pass after trim and the supply rejection are stretch rows, and the two 
 
 ## Layout
 
-The core is drawn in Magic from one short Tcl script a cell under layout/ (`make layout`): the OTA with a common-centroid input pair, dummies and a guard ring, the chain pair, and the replica bias with its replica drawn as the same four-unit row as a chain pair, with dummy end units, and its three level shifters interleaved in one common-centroid array. Each drawn cell passes DRC and LVS under its own configuration (signoff/ota.toml, signoff/pseudo_resistor.toml, signoff/replica_bias.toml, each SIGNOFF PASS). The capacitors stay kit devices in the schematic. Layout of the core gives the matching and the extracted wells against their estimates.
+The core is drawn in Magic from one short Tcl script a cell under layout/ (`make layout`): the OTA with a common-centroid input pair, dummies and a guard ring, the chain pair, and the replica bias with its replica drawn as the same four-unit row as a chain pair, with dummy end units whose diffusions sit on the end stripe and whose gates sit on the well, and its three level shifters interleaved in one common-centroid array. Each drawn cell passes DRC and LVS under its own configuration (signoff/ota.toml, signoff/pseudo_resistor.toml, signoff/replica_bias.toml, each SIGNOFF PASS). The capacitors stay kit devices in the schematic. Layout of the core gives the matching and the extracted wells against their estimates.
 
 | ota | pseudo_resistor | replica_bias |
 |---|---|---|
