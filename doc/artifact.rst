@@ -23,8 +23,8 @@ end of the run.
 
 The worst corner is the one where out takes longest to come back from a 50 mV
 step without settle, because that recovery rests on the chain alone. The five
-corners give 31.4 ms (tt), 40.2 ms (ss_cold), 35.7 ms (ss_hot), 27.7 ms
-(ff_cold), 26.7 ms (ff_hot), so every case was run at tt and at ss_cold. The
+corners give 28.8 ms (tt), 36.7 ms (ss_cold), 32.6 ms (ss_hot), 25.3 ms
+(ff_cold), 24.5 ms (ff_hot), so every case was run at tt and at ss_cold. The
 other corners ran only that step. In the first channel ss_cold took longest,
 38 ms.
 
@@ -32,15 +32,15 @@ Settle timing
 -------------
 
 The chip must assert settle after every power-up. With a 1 ms pulse the channel
-starts 2.04 ms (tt) and 2.14 ms (ss_cold) after the supply ramp. Without it the
+starts 5.24 ms (tt) and 2.09 ms (ss_cold) after the supply ramp. Without it the
 channel did not start within the 3 s run at any corner recorded, and out stood
-at 0.326 V (tt) and 0.091 V (ss_cold) at its end.
+at 0.341 V (tt) and 0.105 V (ss_cold) at its end.
 
 The chip must also assert settle together with its stimulator, with the pulse
 starting at the step. With a 1 ms pulse from a 50 mV step, out was back within
-10 mV 2.35 us (tt) and 5.58 us (ss_cold) after the step and stayed there
+10 mV 1.31 us (tt) and 1.14 us (ss_cold) after the step and stayed there
 through the release. After a -1 V step with the same pulse, out was back within
-10 mV 8.98 us (tt) and 11.9 us (ss_cold) after the step and stayed there
+10 mV 7.12 us (tt) and 9.77 us (ss_cold) after the step and stayed there
 through the release. Without settle a 50 mV step keeps out outside the band for
 the times given above. Not run: a step of the other sign, a pulse shorter than
 1 ms or later than the step, a disturbance that returns while settle is high,
@@ -66,20 +66,20 @@ last 100 ms without settle and 20 ms with it, with a largest step of 1 us.
      - 0.500
      - 0.500
    * - Recovery without settle (ms)
-     - 31.4
-     - 40.2
+     - 28.8
+     - 36.7
    * - Lowest out without settle (V)
      - 0.093
      - 0.097
    * - Recovery with settle (us)
-     - 2.35
-     - 5.58
+     - 1.31
+     - 1.14
    * - Lowest out with settle (V)
-     - 0.311
-     - 0.277
+     - 0.488
+     - 0.469
    * - Highest out with settle (V)
-     - 0.510
-     - 0.524
+     - 0.516
+     - 0.513
 
 Stimulator artifact
 -------------------
@@ -96,17 +96,17 @@ largest step of 1 us.
      - tt
      - ss_cold
    * - Lowest x (V)
-     - -0.106
-     - -0.161
+     - 0.054
+     - -0.024
    * - Lowest out (V)
-     - -0.076
-     - -0.123
+     - 0.086
+     - 0.033
    * - Highest out (V)
-     - 0.722
-     - 0.731
+     - 0.719
+     - 0.725
    * - Recovery (us)
-     - 8.98
-     - 11.9
+     - 7.12
+     - 9.77
    * - Out at the end of the run (V)
      - 0.500
      - 0.500
@@ -133,28 +133,28 @@ tone's gain stay within their limits), run under the same configuration.
      - ss_cold
    * - Out at 10 ms (V)
      - 0.003
-     - 0.019
+     - 0.018
    * - Out at 100 ms (V)
-     - 0.025
-     - 0.030
+     - 0.028
+     - 0.031
    * - Out at 0.5 s (V)
-     - 0.106
-     - 0.050
+     - 0.112
+     - 0.052
    * - Out at 1 s (V)
-     - 0.199
-     - 0.059
+     - 0.203
+     - 0.061
    * - Out at the end of the run (V)
-     - 0.326
-     - 0.091
+     - 0.341
+     - 0.105
    * - Creep from 0.5 to 1 s (mV/s)
-     - 187
-     - 19
+     - 182
+     - 19.4
    * - Creep from 1 s to the end (mV/s)
-     - 63.2
-     - 15.6
+     - 69.2
+     - 21.6
    * - Start without settle (ms)
      - never
      - never
    * - Start with the 1 ms pulse (ms)
-     - 2.04
-     - 2.14
+     - 5.24
+     - 2.09
