@@ -313,7 +313,7 @@ proc characteristics::place {where corners} {
         return "$corner, sample $sample"
     }
     if {[regexp {^\S+, 3sigma of ([0-9]+) samples$} $where -> count]} {
-        return "[string trimright $corner ,], 3 sigma of $count samples"
+        return "$corner, 3 sigma of $count samples"
     }
     set vdd [dict get $corners $corner vdd]
     set temp [dict get $corners $corner temp]

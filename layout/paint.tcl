@@ -53,8 +53,9 @@ proc chain_row {parent x y} {
     # A dummy beside a picoamp stripe must carry no current, so neither diffusion may
     # leave that stripe. Its gate goes to the well, not to the stripe: a gate on the
     # stripe hangs the unit's whole gate capacitance, nonlinear in weak inversion,
-    # between the stripe and the well, which more than doubled the channel's THD. The gate bar
-    # passes over the outer stripe to a strap just outside it that drops to the tap.
+    # between the stripe and the well, which more than doubled the channel's THD.
+    # The gate bar passes over the outer stripe to a strap just outside it that drops
+    # to the tap.
     foreach sign {-1 1} {
         set shared [expr {$x + $sign * 2 * $pitch}]
         set outer [expr {$x + $sign * 3 * $pitch}]
