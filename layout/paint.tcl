@@ -12,10 +12,11 @@ proc via {cut x y} {
     paint_box $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# the kit draws at the origin, so each device is drawn once in its own cell and placed
-proc place {cell x y} {
+# the kit draws at the origin, so each device is drawn once in its own cell and placed,
+# with an optional orientation of getcell (h mirrors it left to right)
+proc place {cell x y {orientation {}}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell {*}$orientation child 0 0 parent ${x}um ${y}um
 }
 
 # chain row: four pfet_01v8_lvt units W 2.25 L 11.25 at a pitch of L + 0.29, so that

@@ -33,8 +33,7 @@ port_label b metal1 [expr {$end - 0.115}] -1.1 [expr {$end + 0.115}] 0.8
 set cap_y -4.25
 set cap_x [expr {$end - 2.68 + 0.25}]
 place pseudo_resistor_cap $cap_x $cap_y
-box values 0 0 0 0
-getcell pseudo_resistor_cap h child 0 0 parent [expr {-$cap_x}]um ${cap_y}um
+place pseudo_resistor_cap [expr {-$cap_x}] $cap_y h
 via via1 0 -0.18
 via via2 0 -0.18
 via via3 0 -0.18
