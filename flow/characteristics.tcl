@@ -15,6 +15,9 @@ namespace eval characteristics {
         transistor_gain_1k_db model_f_lp_hz transistor_f_lp_hz model_noise_uvrms}
     variable begin "<!-- results: typed out by flow/characteristics.tcl (make characteristics) from the last signoff run of signoff/saitrak.toml; edit the script, not this table -->"
     variable end "<!-- end of results -->"
+    # the place of a value taken over mismatch samples, CORNER sample N, or
+    # CORNER 3sigma low or high as read_values keeps a 3sigma row's two values
+    variable sampled_place {^(\S+) (sample [0-9]+|3sigma (low|high))$}
 }
 
 
@@ -328,6 +331,7 @@ proc characteristics::place {where corners} {
 
 # the runs behind a row, in words, from the places of its values
 proc characteristics::conditions {wheres corners} {
+    variable sampled_place
     set used {}
     set processes {}
     set temps {}
@@ -345,7 +349,7 @@ proc characteristics::conditions {wheres corners} {
         if {$process ni $processes} {
             lappend processes $process
         }
-        if {[regexp { sample [0-9]+$| 3sigma (low|high)$} $where]} {
+        if {[regexp $sampled_place $where]} {
             set sampled 1
         }
         if {[regexp {temp=(-?[0-9.]+)} $where -> temp] && [format %g $temp] ni $temps} {
@@ -376,9 +380,10 @@ proc characteristics::conditions {wheres corners} {
 
 # the value at tt and its own temperature, or "" where there is none
 proc characteristics::typical {wheres corners} {
+    variable sampled_place
     set temp [dict get $corners tt temp]
     dict for {where value} $wheres {
-        if {[lindex $where 0] ne "tt" || [regexp { sample | 3sigma } $where]} {
+        if {[lindex $where 0] ne "tt" || [regexp $sampled_place $where]} {
             continue
         }
         if {[regexp {temp=(-?[0-9.]+)} $where -> own] && $own != $temp} {
@@ -428,6 +433,7 @@ proc characteristics::splice {text block} {
 
 proc characteristics::write {spec split output readme} {
     variable corners
+    variable sampled_place
     set run [file dirname $spec]
     set table [read_table [measure::read_text [file join $spec table.md]]]
     set limits [measure::read_text signoff/saitrak.limits.toml]
@@ -498,7 +504,7 @@ proc characteristics::write {spec split output readme} {
         set keys [dict keys $wheres]
         if {$row eq "model_hp_agreement"} {
             set agreement $entry
-        } elseif {[lsearch -regexp $keys { sample | 3sigma }] >= 0} {
+        } elseif {[lsearch -regexp $keys $sampled_place] >= 0} {
             lappend sampled $entry
         } elseif {[lsearch -glob $keys {* vdd=*}] >= 0} {
             lappend fixed $entry
@@ -567,7 +573,7 @@ proc characteristics::write {spec split output readme} {
         foreach corner $corners {
             set numbers {}
             dict for {where value} [dict get $values $row] {
-                if {[regexp "^$corner (sample \[0-9\]+|3sigma (low|high))$" $where]} {
+                if {[regexp $sampled_place $where -> at] && $at eq $corner} {
                     lappend numbers $value
                 }
             }
