@@ -411,10 +411,12 @@ extracted core. Sign-off had passed on every configuration before this review.
        taps 9 %. The schematic gives the same spread, so extraction did not
        cause it.
      - serious
-     - Followers of about 9 times the area, diodes, follower sources and taps
-       of about 4 times, the replica as two units in parallel, and the three
-       shifters interleaved in one common-centroid array. The midpoint loop
-       is run again, because the larger followers load mid1 and mid2.
+     - Followers and their current sources of 4 times the area (9.6/8 and
+       240/4), the sources' current scaled with it, the replica as two
+       halves in parallel, and the three shifters interleaved in one
+       common-centroid array; the diodes and taps keep their sizes (Chain
+       wells and settle, Corner over mismatch). The midpoint loop is run
+       again, because the larger followers load mid1 and mid2.
      - hp_corner_mismatch with its 20 samples at every corner;
        hp_corner_3sigma (own row, mean and 3 sigma of 20 samples within 150
        to 450 Hz at every corner); midpoint_return
