@@ -1,5 +1,5 @@
 input_network closed-loop ratio and capacitors
-xdut in x out input_network
+xdut in x out 0 input_network
 vin in 0 dc 0.5 ac 1
 
 * ideal amplifier holds x at 0.5 V; the resistor only sets the dc level of x

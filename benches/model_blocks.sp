@@ -51,7 +51,7 @@ vnoise_out noise_out 0 dc 0.5
 hnoise_sense noise_sense 0 vnoise_out 1
 
 * input network and settle switch, settle low
-xnetwork network_in network_x network_out input_network
+xnetwork network_in network_x network_out 0 input_network
 vnetwork_in network_in 0 dc 0.5 ac 0
 vnetwork_x network_x 0 dc 0.5 ac 1
 vnetwork_out network_out 0 dc 0.5 ac 0

@@ -13,7 +13,7 @@ xcore vdd vss in out vref iref trim[2] trim[1] trim[0] settle out vmid vmid gate
 + gate0 replica_gate mid1 mid2 sense_mid1 sense_mid2
 
 * signal path
-xinput in x out input_network
+xinput in x out vss input_network
 xota vdd vss vfilt x ota_out ibias_ota ota
 xchain1 x n chain_gate1 mid1 well1 vss pseudo_resistor
 xchain2 n out chain_gate2 mid2 well2 vss pseudo_resistor

@@ -1,8 +1,7 @@
 * estimated wire and well loads of the channel, dropped net by net as blocks are drawn
 .subckt wires vss in x n out mid1 mid2 gate0 gate1 gate2 vmid vfilt well0 well1 well2
 
-* c1 array bottom plate, about 130 um x 130 um of met3 over field
-cin_plate in vss 0.45p
+* in from the pin to the array
 cin in vss 20f
 
 * x runs from the array top plates to the pair gates on met4

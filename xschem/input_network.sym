@@ -17,5 +17,7 @@ B 5 -62.5 17.5 -57.5 22.5 {name=x dir=inout}
 L 7 -60 20 -40 20 {}
 B 5 57.5 -2.5 62.5 2.5 {name=out dir=inout}
 L 7 40 0 60 0 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 7 0 40 0 60 {}
 T {@symname} -30 -6 0 0 0.2 0.2 {}
 T {@name} -30 -30 0 0 0.2 0.2 {}
