@@ -24,10 +24,6 @@ cvfilt vfilt vss 15f
 * has no n-well to substrate diode, so its p+ to n-well diode stands in: it
 * gives about 160 fF for a chain pair's well at 0.5 V, against 30 fF from
 * Magic's 0.12 fF/um2, and so errs on the heavy side.
-* The chain pairs' wells (four 2.25/11.25 units in a row, 50 um x 5 um,
-* estimated at 250 um2 and 110 um) and the replica's (the same row) are
+* The wells of the chain pairs, the replica and the reference filter are
 * drawn, and their extraction takes the place of the estimate.
-* reference filter: eight 0.42/20 devices, 165 um x 1.3 um, well on the
-* replica's shifter copy of vmid
-xwellf vss well0 sky130_fd_pr__diode_pd2nw_05v5 area=215 perim=333
 .ends wires
