@@ -38,7 +38,7 @@ check sim_makes_layout {
     set text [dry_run]
     set last [line_of $text {tclsh flow/sim.tcl}]
     set order 1
-    foreach cell {input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer} {
+    foreach cell {input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer settle_switch} {
         set drawn [line_of $text "magic .*layout/$cell.tcl"]
         if {$drawn < 0 || $drawn > $last} {
             set order 0
