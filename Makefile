@@ -16,7 +16,11 @@ PLOT_PYTHON := build/venv/bin/python
 
 all: netlist sim
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/spice/channel.spice
+
+# the drawn channel's netlist for its LVS: the hand-written top and every leaf cell
+build/spice/channel.spice: spice/channel.spice $(NETLISTS)
+	cat $^ > $@
 
 # xschem needs its own folder under HOME, and runs started together need undo in memory
 build/spice/%.spice: xschem/%.sch xschem/%.sym
@@ -24,7 +28,10 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/saitrak.gds
+
+# the channel places the drawn leaf cells
+build/layout/saitrak.gds: $(LAYOUTS)
 
 # each script draws one cell and writes build/layout/CELL.gds
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
@@ -32,8 +39,8 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
-# small pictures of the drawn cells for the documents; they are committed
-plots: $(DRAWN:%=doc/layout_%.png) doc/thd_amplitude.png doc/response.png doc/corner_temperature.png doc/noise_density.png
+# small pictures for the documents; they are committed
+plots: doc/layout_saitrak.png doc/thd_amplitude.png doc/response.png doc/corner_temperature.png doc/noise_density.png
 
 doc/layout_%.png: build/layout/%.gds flow/plot_layout.py
 	klayout -zz -r flow/plot_layout.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=600

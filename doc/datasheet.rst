@@ -278,45 +278,45 @@ chain's noise.
 Area
 ----
 
+The channel is drawn as one cell, saitrak, of 447.0 um x 396.8 um
+(0.177 mm2) between the outer edges of its vss ring. Its leaf cells take
+0.109 mm2 of that, and the rest is the wiring between them, the two supply
+rings and the long bias, vmid and settle lines that run round the outside of
+the cells. Every figure is a bounding box of the GDS that `make layout`
+writes.
+
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Cell
+     - Width x height
      - Area
-     - Source
+   * - input_network (C1, C2 and a ring of dummy units)
+     - 220.8 um x 107.2 um
+     - 23,672 um2
    * - ota
-     - 20,249 um2 (107 um x 189 um)
-     - drawn
+     - 107.1 um x 189.0 um
+     - 20,249 um2
    * - pseudo_resistor, two instances
-     - 1,069 um2 (each 69.9 um x 7.7 um)
-     - drawn
+     - 70.3 um x 7.7 um each
+     - 1,076 um2
    * - replica_bias
-     - 33,122 um2 (203 um x 163 um)
-     - drawn
-   * - input_network (C1 and C2)
-     - 14,544 um2
-     - estimate
+     - 198.1 um x 163.1 um
+     - 32,306 um2
    * - reference_filter
-     - 11,612 um2
-     - estimate
-   * - settle_switch
-     - 3,820 um2
-     - estimate
-   * - midrail_buffer
-     - 5,021 um2
-     - estimate
+     - 197.2 um x 64.9 um
+     - 12,796 um2
    * - bias_tree
-     - 3,101 um2
-     - estimate
-   * - Channel
-     - about 92,500 um2 (0.093 mm2)
-     -
+     - 179.0 um x 40.5 um
+     - 7,251 um2
+   * - midrail_buffer
+     - 129.3 um x 54.7 um
+     - 7,067 um2
+   * - settle_switch
+     - 78.6 um x 59.5 um
+     - 4,674 um2
+   * - Channel (saitrak)
+     - 447.0 um x 396.8 um
+     - 177,370 um2
 
-The drawn areas are the bounding boxes of the cells that `make layout` writes.
-The estimates for the cells that are not drawn add each device's footprint
-from its schematic (a MIM unit as W + 2 um by L + 2 um, a transistor or
-resistor as W + 1.5 um by L + 1.5 um) and leave out routing.
-
-.. image:: layout_ota.png
-.. image:: layout_pseudo_resistor.png
-.. image:: layout_replica_bias.png
+.. image:: layout_saitrak.png

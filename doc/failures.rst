@@ -476,3 +476,53 @@ frequency, and the shifter's own well and gate tracks beside its midpoint track
 in place of vss shields. The MIMs in series across the chain add to C2 where
 the MIM to vss took from it, so the gain at 1 kHz falls by 0.7 dB (40.45 to
 39.75 dB at ss_cold in the same scratch runs).
+
+Output track beside the C1 units
+--------------------------------
+
+In the input array, out first left C2 along an ordinary 1.2 um row gap. The
+kit's rule capm.11 keeps a MIM 1.34 um from unrelated metal3, and the out track
+sat 0.65 um from the C1 units on both sides of the gap (72 Magic errors,
+`signoff run signoff/input_network.toml`). The gap below C2 is now 2.8 um, so
+the track keeps 1.45 um from both rows. The other row gaps keep the kit's
+array pitch.
+
+MIM top plate counted twice
+---------------------------
+
+Magic's deck counts metal4 over metal3 at about 0.12 fF/um2 even where the
+MIM's own top plate (capm) lies between them. With the kit's full top-plate
+contact each 10 um unit of the input array carried 11.4 fF from x to its
+bottom plate beside the device, 1.14 pF on x for C1 and 11.4 fF across C2
+(`signoff extract signoff/input_network.toml input_network`), which would lower
+the simulated high-pass corner by about 5 %. The array's units now contact
+their top plate over a fifth of the MIM (ccov 20), which leaves 3.9 fF a unit,
+the same share on C1 and C2. The reference filter, the buffer's Miller
+capacitor and the settle switch's delay capacitor keep full contact, where the
+extra capacitance is harmless (vfilt, the buffer's zero and the delay node).
+
+Pair fingers of the midrail buffer
+----------------------------------
+
+The first drawing of the midrail buffer's input pair used two fingers of
+W 4 um a side in each of two rows, twice the schematic's W 8 um, and LVS
+refused it. The pair is now four fingers of W 2 um a side. W 2 um falls in
+another model bin than W 8 um; a schematic copy with four W 2 um units moved
+the buffer's phase margin by 0.3 degrees at most (block bench), so the finger
+width was kept.
+
+Bus spacing in the bias tree
+----------------------------
+
+At a mirror row pitch of 3.8 um the 0.5 um via2 pads of the gate buses came
+within 0.11 um of the next tap bus (KLayout m2.2, Magic met2.2). The rows are
+now 3.9 um apart.
+
+Channel via from metal4 to metal5
+---------------------------------
+
+The first channel layout drew its via4 cuts 0.8 um square, the size of the
+cut, but Magic's via4 type is the cut with its metal4 enclosure, 1.18 um, so
+no cut was written and every metal5 line (settle, vmid to the settle switch,
+the replica bias) was open (LVS, `signoff extract signoff/channel.toml
+saitrak`). The via is now drawn 1.18 um square.

@@ -83,11 +83,20 @@ for {set j 1} {$j < $rows - 2} {incr j} {
         paint_box metal4 [expr {$x($i) - 1.695}] [expr {$y($j) + 4.8}] [expr {$x($i) + 0.235}] [expr {$y([expr {$j + 1}]) - 4.8}]
     }
 }
-foreach j {2 5} {
-    paint_box metal4 [expr {$x(1) - 1.695}] [expr {$y($j) + 5.54}] [expr {$x([expr {$columns - 2}]) + 0.235}] [expr {$y([expr {$j + 1}]) - 5.54}]
-}
+set right [expr {$x([expr {$columns - 1}]) + 5.93}]
+paint_box metal4 [expr {$x(1) - 1.695}] [expr {$y(5) + 5.54}] [expr {$x([expr {$columns - 2}]) + 0.235}] [expr {$y(6) - 5.54}]
 
-# x leaves through the top ring, between a dummy's island and the next dummy's top plate
+# x leaves through the right ring along the lower row strap, to the OTA beside the array
+paint_box metal4 [expr {$x(1) - 1.695}] [expr {$y(2) + 5.54}] $right [expr {$y(3) - 5.54}]
+
+# and through the bottom ring, to the settle switch below it
+set exit_column [expr {$columns - 3}]
+set bottom [expr {$y(0) - 7.6}]
+paint_box metal4 [expr {$x($exit_column) - 1.695}] [expr {$y(0) + 5.54}] [expr {$x($exit_column) + 0.235}] [expr {$y(1) - 4.8}]
+paint_box metal4 [expr {$x($exit_column) - 1.695}] [expr {$y(0) + 5.54}] [expr {$x($exit_column) + 7.125}] [expr {$y(1) - 5.54}]
+paint_box metal4 [expr {$x($exit_column) + 6.31}] $bottom [expr {$x($exit_column) + 7.125}] [expr {$y(1) - 5.54}]
+
+# and through the top ring to the chain, between a dummy's island and the next dummy's top plate
 set top_row [expr {$rows - 2}]
 set exit_left [expr {$x($centre_column) + 6.31}]
 set exit_right [expr {$x($centre_column) + 7.125}]
@@ -98,7 +107,6 @@ paint_box metal4 $exit_left [expr {$y($top_row) + 5.54}] $exit_right $edge
 
 # out: from C2's bottom plate down into the row gap and along it to the right edge
 set track [expr {$y([lindex $centre 1]) - 6.6}]
-set right [expr {$x([expr {$columns - 1}]) + 5.93}]
 paint_box metal3 [expr {$x($centre_column) + 3.0}] [expr {$track - 0.15}] [expr {$x($centre_column) + 5.0}] [expr {$y([lindex $centre 1]) - 5.1}]
 paint_box metal3 [expr {$x($centre_column) + 3.0}] [expr {$track - 0.15}] $right [expr {$track + 0.15}]
 
