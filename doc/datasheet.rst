@@ -132,12 +132,11 @@ Electrical characteristics
 
 Every figure in this section comes from one run of
 `signoff run signoff/saitrak.toml`, at trim code 4 with a 2 pF load, and is
-typed out from that run's values by `make characteristics`. The ota,
-pseudo_resistor and replica_bias are simulated from their layout extracted by
-Magic (capacitance only) and the other cells from their schematics with
-estimated wire and well loads. The sign-off table words these runs as "on the
-schematic", since part of the netlist is schematic, and they are marked
-extracted core here. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+typed out from that run's values by `make characteristics`. Every leaf cell is
+simulated from its layout extracted by Magic (capacitance only), and the
+wiring between the cells from the estimated loads in spice/wires.spice. These
+runs are marked extracted cells here. The whole channel's extraction, wiring
+included, is compared with them in Layout of the channel. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C), ss_hot (ss, 1.62 V, 70 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff,
 1.98 V, 70 C), with the resistors and capacitors at their high values at ss
 and low at ff. A row held at 1.8 V and 27 C runs each process once, and a row

@@ -1,44 +1,206 @@
-Layout of the core
-==================
+Layout of the channel
+=====================
 
-The OTA, the chain pair and the replica bias are drawn, one short Magic Tcl
-script a cell under layout/, with the kit's device procedures. `make layout`
-writes build/layout/CELL.gds. Each device type is drawn once in its own subcell
-and placed by the script, and the wiring is straight metal in rows and one
-routing channel a cell. The capacitors of the input network, the reference
-filter and settle_switch stay kit devices in the schematic.
+Every leaf cell is drawn by one short Magic Tcl script under layout/ with the
+kit's device procedures, and layout/saitrak.tcl places the eight leaf cells
+and wires them into the channel. `make layout` writes build/layout/CELL.gds for
+each and build/layout/saitrak.gds for the channel. Each device type is drawn
+once in its own subcell and placed, and the wiring is straight metal in rows
+with one routing channel a cell.
 
-Every channel bench simulates the extraction of the three cells (their
-[[cell]] keys in signoff/saitrak.toml), and the wire and well loads that their
-extraction replaces are gone from spice/wires.spice. Each cell also has a
-configuration of kind analog with one row on the cell alone.
+Every channel bench of signoff/saitrak.toml simulates the extraction of all
+eight leaf cells (their [[cell]] keys), with the wiring between the cells from
+the estimates that remain in spice/wires.spice. signoff/channel.toml judges the
+drawn channel as one cell and simulates its whole extraction, wiring included.
+Each leaf cell also has a configuration of kind analog with one row from its
+block bench at tt, ss_cold and ff_hot. The figures below come from `signoff
+run` on each configuration, every one of which ends in SIGNOFF PASS (zero DRC
+errors in KLayout's deck and Magic's full rules, and an LVS match).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Own row (block bench)
-     - DRC, LVS
+     - tt, ss_cold, ff_hot (extracted layout)
+   * - input_network
+     - capacitor_ratio: C1 over C2 with the array's wiring, 39.83 to
+       40.17 dB, the gain budget for 4 fF bridging x and out
+       (block_input_network)
+     - 40.021, 40.018, 40.024 dB
    * - ota
      - ota_ugf: unity-gain frequency into 2.3 pF at least 0.8 MHz
        (block_ota)
-     - zero errors (KLayout and Magic), match
+     - see signoff/ota.toml
    * - pseudo_resistor
      - pair_resistance: 1.05 to 2.0 GOhm with the gate on a bench replica
        at 37.2 pA (block_pseudo_resistor)
-     - zero errors, match
+     - see signoff/pseudo_resistor.toml
    * - replica_bias
      - replica_current: I_F of the two halves in parallel, 60 to 90 pA
        (block_replica_bias)
-     - zero errors, match
+     - see signoff/replica_bias.toml
+   * - reference_filter
+     - filter_capacitance: 12 to 40 pF at vfilt (block_reference_filter)
+     - 20.93, 23.37, 18.66 pF
+   * - bias_tree
+     - ota_bias: 0.475 to 0.525 uA with 0.5 uA sunk from iref
+       (block_bias_tree)
+     - 0.5011, 0.5003, 0.5019 uA
+   * - midrail_buffer
+     - pm_buffer_block: phase margin into 3.5 pF at least 60 degrees
+       (block_midrail_buffer)
+     - 89.94, 99.68, 79.20 deg
+   * - settle_switch
+     - release_delay_us: settle falling to the x-to-out switch opening, 2 to
+       100 us (block_settle_switch)
+     - 5.26, 9.23, 3.42 us
+   * - saitrak (channel)
+     - gain_1k: midband gain of the whole extraction, 39 to 41 dB
+       (channel_ac)
+     - 39.894, 39.813, 39.943 dB
 
-The figures come from `signoff run` on signoff/ota.toml,
-signoff/pseudo_resistor.toml and signoff/replica_bias.toml, each of which ends
-in SIGNOFF PASS. The replica is two halves in parallel, and the bench reads the
-current of both, 79.9 pA at tt, 77.4 pA at ss_cold and 84.0 pA at ff_hot on the
-extracted layout (chain bench, i_f_pa, `signoff sim signoff/saitrak.toml chain
---samples 0`). The cells' areas are given in the datasheet, section Area.
+The filter's 12 pF floor keeps its noise share under 0.92 uVrms at 70 C with
+the 19.6 GOhm it shows at tt, and its 40 pF ceiling lets the settle short
+bring vfilt within 10 uV of vmid in 0.1 ms. A 5 % error in the bias tree moves
+the supply by about 0.63 uA, inside the 1.6 uA left under 15 uA. The buffer
+keeps 5 degrees for the top's wiring and the settle switch over the channel's
+55. The areas are given in the datasheet, section Area.
 
+The channel
+-----------
+
+.. image:: layout_saitrak.png
+
+The input array sits at the bottom left, with the OTA turned on its side to
+its right so that the ends of the OTA's routing tracks face the array. x
+leaves the array's right edge straight into the OTA's inverting input (4 um),
+and out leaves the array 12.4 um lower into the OTA's output. The array has two
+more x exits: one on its top edge into the first chain pair's end MIM, and one
+on its bottom edge into the settle switch below the array. out runs from the
+gap between the array and the OTA down to the settle switch, where it crosses
+x's strap to the OTA once, and up to the second pair's far end. At the settle
+switch x and out arrive on neighbouring tracks with the switch's vss track
+between them. No wire of out or in runs beside x.
+
+The two chain pairs lie in one row above the array, joined by n on their
+midpoint MIMs' bottom plates. The replica bias stands above them, turned over so
+that the ends of its port tracks face down, and its tracks carry on down out of
+its bottom edge. The gate, well and midpoint of each pair fan out on metal2
+between three vss shields and drop onto the pair on metal3 (mid on metal2),
+and gate0 and well0 run on to the reference filter beside the replica bias,
+where replica_gate joins gate0. The reference filter's vfilt runs down the
+OTA's far end to its non-inverting input, whose vdd, vss and bias are taken at
+the same end. The bias tree and the midrail buffer sit above the filter. vmid
+leaves the buffer for the replica's vmid track, which carries it through the
+replica bias to the filter, and goes round the far side on metal5 to the
+settle switch. settle comes from its pin on metal5, down the gap between the
+replica bias and the filter to the filter's short and round the far side to
+the settle switch. The replica's bias crosses the top on metal5.
+
+The vdd and vss rings are metal4, vss outside vdd, and a connection to the vss
+ring passes under the vdd ring on metal3. The pins are labelled in the top
+cell: in on the left, out on metal2 at the right, vref, iref, trim[2:0] and
+settle at the top, and vdd and vss on their rings.
+
+Extracted capacitance against the estimates
+-------------------------------------------
+
+spice/wires.spice keeps the estimated loads of the wiring between the cells,
+which signoff/saitrak.toml still uses. The whole channel's extraction
+(`signoff extract signoff/channel.toml saitrak`, capacitance only) gives each
+net's wiring, here taken as the net's total in the channel less the totals on
+the same net in the leaf cells' own extractions, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (wires.spice)
+     - Extracted wiring between the cells
+     - Extracted total in the channel
+   * - x
+     - 25 to vss, 2 to out
+     - 1.3
+     - 615.0, of which 393.9 to in, 30.7 to vss and 3.9 to out
+   * - out
+     - 30 to vss
+     - 16.5
+     - 103.9, of which 22.5 to vss
+   * - in
+     - 20 to vss, and 450 for C1's bottom plate
+     - 2.7
+     - 741.7, of which 330.0 to vss
+   * - vfilt
+     - 15 to vss
+     - 10.5
+     - 1126.0, of which 939.4 to vss
+   * - vmid
+     - 20 to vss
+     - 115.0
+     - 675.7, of which 210.8 to vss
+   * - n
+     - 4
+     - 3.4
+     - 15.0
+   * - gate0
+     - 10
+     - 33.8
+     - 241.0
+   * - gate1
+     - 8
+     - 10.9
+     - 138.0
+   * - mid1
+     - 5
+     - 8.3
+     - 55.4
+
+x's wiring is shorter than the estimate's route, and vmid's longer, because
+vmid goes round the far side to the settle switch (about 1.1 mm of metal5,
+quiet and behind the buffer's 3.5 pF). Most of x's total is the input array's
+own: 393.9 fF to in is Magic counting metal4 over metal3 inside the units
+(failures note "MIM top plate counted twice") and sits on C1 in the same share
+as the 3.4 fF on C2, so the ratio holds. The bottom plates of C1 put 330.0 fF
+on in against the 450 fF estimate, and C2's bottom plate and out track 4.2 fF
+on out. vfilt's total is mostly the same count inside the filter's MIM units
+(869 fF), and the OTA's input pair carries most of the rest.
+
+The whole extracted channel
+---------------------------
+
+The ac bench on the whole extraction (benches/channel_ac.sp, `signoff run
+signoff/channel.toml`) against the channel's own ac bench with the leaf cells
+extracted and the wiring estimated (benches/ac.sp, `signoff run
+signoff/saitrak.toml`), at trim code 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_1k, whole extraction
+     - gain_1k, leaf cells and estimates
+     - f_hp, whole / leaves
+     - f_lp, whole / leaves
+   * - tt
+     - 39.894 dB
+     - 39.871 dB
+     - 255.4 / 253.7 Hz
+     - 27369 / 27274 Hz
+   * - ss_cold
+     - 39.813 dB
+     - 39.793 dB
+     - 232.4 / 231.0 Hz
+     - 27924 / 27828 Hz
+   * - ff_hot
+     - 39.943 dB
+     - 39.916 dB
+     - 278.6 / 276.1 Hz
+     - 26292 / 26223 Hz
+
+The drawn wiring adds 0.02 to 0.03 dB of gain and moves both corners by under
+1 % against the estimated loads, so the estimates in spice/wires.spice err on
+the heavy side at x and out and are kept for the channel's own configuration.
 Matching
 --------
 
@@ -148,6 +310,47 @@ vss sets how far the chain rectifies a tone (failures note "Midpoint
 capacitance"), which is why the midpoint tracks lost their shields. The figures
 before the resize are from that layout, extracted against its own schematic.
 
+Matching of the other cells
+---------------------------
+
+The input array is 17 x 9 units of 10 um x 10 um at the kit's array pitch
+(13.06 um x 11.6 um). The outer ring and the four corners of the active
+15 x 7 are dummies with both plates on in, C2 sits at the centre, and the other
+100 units are C1. Every unit is the same cell with its top plate contacted on
+one metal4 strip over a fifth of the MIM, so C1 and C2 see the same plate
+parasitics. C1's bottom plates are joined on metal3 across the column gaps and
+through the dummy ring, the top plates on metal4 down each column and along two
+row gaps, and out leaves C2 along the row gap below it, which is widened to
+2.8 um for capm.11. x crosses that gap only left of C2.
+
+The reference filter's eight units of W 0.42 um and L 20 um lie in one row at a
+pitch of L + 0.29 um sharing their stripes, unrotated, in one n-well on its
+well net with a tap along the row. It has no dummies, so nothing but the
+filter's own junctions touches vfilt or the filter[k] stripes. Its eleven MIM
+units stand at the kit's array pitch in six columns of two, with the short in
+the free place, their bottom plates one metal3 plane on vss.
+
+The midrail buffer's input pair is two rows of six fingers of W 2 um and
+L 4 um sharing stripes in their own well on tail, D A A B B D over D B B A A D,
+so the pair is cross-coupled. The bias units are single fingers in two rows,
+D A A B A A D over D B A C A B D (A the tail, B the second stage's source, C the
+bias diode), and the nfet mirror is D M3 M4 M6 D with M3 and M4 side by side.
+The nulling resistor is five series segments of 26 um, and the Miller
+capacitor four 29.5 um MIMs on one metal3 plate on out.
+
+The bias tree's 42 mirror units are seven rows of six with a dummy at each end,
+in an order that is point-symmetric about the array's centre except for one
+pair in the middle row, which puts every group's centroid within 2.1 um of the
+centre. The cascodes are grouped by output, since their mismatch reaches the
+output current only through the mirror's output conductance. MP1 sits among
+MP0's five units with MP2 beside them, between dummies on vdd.
+
+The settle switch's two switches are single nfet fingers at the end of the
+nfet row next to the routing channel, so x and out take short buses to their
+own tracks with the vss bus and track between them. The delay chain is one
+pfet of eight fingers with only its end stripes wired, so the fingers are in
+series, and the delay MIM stands over the MOS load.
+
 Wells against the estimate
 --------------------------
 
@@ -178,9 +381,15 @@ heavier estimate too.
      - 244 um2, 147 um
      - 92.6 fF, which includes the wells of shifter 0's output diodes on
        the same node
+   * - reference filter (well0)
+     - 215 um2, 333 um, capacitance not recorded
+     - 271 um2, 329 um
+     - 44.5 fF
 
 The extracted values come from `signoff extract` of each cell. The replica's
-well is now the chain pair's, so its drawn area is above its estimate.
+well is now the chain pair's, so its drawn area is above its estimate. The
+reference filter's well was the last estimate in spice/wires.spice; it left
+with the filter's layout.
 
 Leakage at ff_hot
 -----------------
@@ -238,17 +447,20 @@ short's junction, inside the reference filter's budget of 0.5 pA, and sits
 extracted areas; the kit has no n-well to substrate diode, so the wells' own
 leakage to vss is not in them.
 
-Planted layout fault
---------------------
+Planted layout faults
+---------------------
 
 tests/faults/well_strapped_to_mid.patch straps the pair's well tap to its
 midpoint stripe on metal1, the first channel's connection, which a layout
 could keep by habit. The [[fault]] in signoff/pseudo_resistor.toml rebuilds the
 GDS from the patched script, and LVS catches it.
 
-.. image:: layout_ota.png
-.. image:: layout_pseudo_resistor.png
-.. image:: layout_replica_bias.png
+tests/faults/chain_gate_and_well_exchanged.patch exchanges the first pair's
+gate and well drops in the channel's fan-out, so gate1 lands on the pair's well
+tap and well1 on its gate bar. Both drops are drawn cleanly, so DRC passes; the
+[[fault]] in signoff/channel.toml rebuilds the channel's GDS from the patched
+script, and LVS catches it.
 
-The pictures are written by `make plots` (flow/plot_layout.py in KLayout) from
-the GDS.
+The picture of the channel is written by `make plots` (flow/plot_layout.py in
+KLayout) from build/layout/saitrak.gds.
+

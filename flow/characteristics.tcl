@@ -400,7 +400,7 @@ proc characteristics::netlist {run bench} {
     if {[llength $netlists] == 0} {
         error "no netlist in the runs of $bench"
     }
-    set kind "extracted core"
+    set kind "extracted cells"
     if {![runs::extracted $run $bench]} {
         set kind schematic
     }
@@ -647,7 +647,7 @@ proc characteristics::write {spec split output readme} {
     append text "($limit), the difference of the two high-pass corners over the\n"
     append text "transistors' one. The model's figures come from its\n"
     append text "testbench on parameters from block runs, and the transistors' from the\n"
-    append text "channel's ac, both on the extracted core. The model's noise is input-referred\n"
+    append text "channel's ac, both on the extracted cells. The model's noise is input-referred\n"
     append text "over 200 Hz to 10 kHz, and the transistors' is the noise row above.\n\n"
     append text [table {"Process, supply" "Temp (C)" "Model f_hp (Hz)" "Transistors f_hp (Hz)" hp_error_pct
         "Model gain (dB)" "Transistors gain (dB)" "Model f_lp (kHz)" "Transistors f_lp (kHz)"

@@ -129,9 +129,9 @@ lappend lines "Model records" "=============" ""
 lappend lines "Every figure here comes from the real-number model (model/saitrak.sv) unless it" \
     "is named as the transistors' own. The model runs in its testbench" \
     "(build/model/saitrak_tb) on parameters that the model bench (benches/model.tcl)" \
-    "takes from block runs on the extracted core, with the ota, pseudo_resistor and" \
-    "replica_bias from their extracted layout and the other cells from their" \
-    "schematics. The records are made by `make records-model` outside CI, with seed 1" \
+    "takes from block runs on every leaf cell's extracted layout, with the wiring" \
+    "between the cells from the estimates in spice/wires.spice. The records are made" \
+    "by `make records-model` outside CI, with seed 1" \
     "for ngspice and for the model's noise generator." ""
 
 lappend lines "Input-referred noise" "--------------------" ""
@@ -187,7 +187,7 @@ if {[llength $densities] && $modelRun ne {}} {
 # the trim table, which the datasheet includes under Trim
 set trim [list ".. made by flow/model_records.tcl (make records-model); edit the script, not this file" ""]
 lappend trim "These corners come from the real-number model, with its parameters from block" \
-    "runs on the extracted core as described in the model records. At each corner" \
+    "runs on the extracted cells as described in the model records. At each corner" \
     "and temperature the chain's resistance is taken from the block" \
     "deck at trim codes 0 to 7, and the model's high-pass corner is measured with the" \
     "other parameters from code 4. The chosen code is the one whose corner lies" \

@@ -90,7 +90,7 @@ proc run_response {} {
     finish
 
     set handle [open [file join $folder response.txt] w]
-    puts $handle "# made by flow/plots.tcl (make plots), benches/plots/response.sp on the extracted core"
+    puts $handle "# made by flow/plots.tcl (make plots), benches/plots/response.sp on the extracted cells"
     puts $handle "# corner frequency_hz gain_db"
     foreach corner $corners {
         set data [glob -nocomplain [file join [run_folder response $corner] spec response * response.txt]]
@@ -135,7 +135,7 @@ proc run_corner_temperature {} {
         }
     }
     set handle [open [file join $folder corner_temperature.txt] w]
-    puts $handle "# made by flow/plots.tcl (make plots), benches/fixedgate.sp on the extracted core, 37 dB crossing"
+    puts $handle "# made by flow/plots.tcl (make plots), benches/fixedgate.sp on the extracted cells, 37 dB crossing"
     puts $handle "# corners [join [dict values $processes] {, }] of the locked limits with their resistor and capacitor corners, temperature set by --at"
     foreach line $lines {
         set text [format "%-7s  %-5s  %-6s  %-15s  %s" {*}$line]

@@ -266,7 +266,7 @@ proc run_thd {} {
 
     # data for the plot
     set handle [open [file join $folder thd.txt] w]
-    puts $handle "# made by flow/records.tcl (make thd), extracted core"
+    puts $handle "# made by flow/records.tcl (make thd), extracted cells"
     puts $handle "# corner sweep amplitude_mvpp frequency_hz gain_db thd_pct out_mean_v mean_drift_mv"
     foreach corner $chosen {
         foreach amplitude $amplitudes {
@@ -342,9 +342,9 @@ proc run_thd {} {
         "[number [figure [thd_key tt 2 250] thd_pct]] % at 250 Hz at tt."]
     append text [paragraph \
         "Every figure was simulated on the transistors by `make thd` (flow/records.tcl," \
-        "`signoff sim` on flow/records.toml with benches/records/thd.sp), with the ota," \
-        "pseudo_resistor and replica_bias from their extracted layout and the other" \
-        "cells from their schematics, at trim code 4 with a 2 pF load. The tone starts" \
+        "`signoff sim` on flow/records.toml with benches/records/thd.sp), with every" \
+        "leaf cell from its extracted layout and the wiring between them from the" \
+        "estimates in spice/wires.spice, at trim code 4 with a 2 pF load. The tone starts" \
         "at the operating point. THD (ten harmonics) and gain come from ngspice's" \
         "fourier over one whole period that begins at 11 ms or after two periods," \
         "whichever is later, with a largest step of 2 us or 1/500 of the period. At" \
@@ -575,9 +575,9 @@ proc run_artifact {} {
         "They gate nothing."]
     append text [paragraph \
         "Every figure was simulated by `make artifact` (flow/records.tcl, `signoff sim`" \
-        "on flow/records.toml with the decks in benches/records/), with the ota," \
-        "pseudo_resistor and replica_bias from their extracted layout and the other" \
-        "cells from their schematics, at trim code 4 with a 2 pF load and the pins" \
+        "on flow/records.toml with the decks in benches/records/), with every leaf" \
+        "cell from its extracted layout and the wiring between them from the estimates" \
+        "in spice/wires.spice, at trim code 4 with a 2 pF load and the pins" \
         "driven as in benches/fixture.spice. The recovery time is the time after the" \
         "disturbance from which out stays within 10 mV of its operating point (out's" \
         ".op value with settle low and no input), measured by the release measure of" \

@@ -3,13 +3,6 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# every via onto a metal2 bus, by net and height; the buses are drawn to the channel at the end
-set buses {}
-proc attach {net y x} {
-    global buses
-    dict lappend buses [list $net [format %.3f $y]] $x
-}
-
 # the kit draws at the origin, so each device is drawn once in its own cell
 # and placed by the middle of its diffusion
 proc unit {kind width length x y} {
@@ -31,16 +24,6 @@ proc unit {kind width length x y} {
     lassign $middle($cell) dx dy
     box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]]
-}
-
-proc tap_strip {type x1 x2 y net} {
-    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-    via via1 [expr {$x2 - 0.4}] $y
-    attach $net $y [expr {$x2 - 0.4}]
 }
 
 # one row of single-finger units, the tops of their diffusions at top
@@ -104,7 +87,7 @@ proc unit_row {x top strips levels supply tap gate} {
             error "stripe on $net has no bus"
         }
     }
-    tap_strip $type [expr {[lindex $stripes 0 0] - 0.3}] [expr {[lindex $stripes end 0] + 1.0}] $tap $supply
+    tap_to_bus $type [expr {[lindex $stripes 0 0] - 0.3}] [expr {[lindex $stripes end 0] + 1.0}] $tap $supply
     return [list [expr {[lindex $stripes 0 0] - 0.3}] [expr {[lindex $stripes end 0] + 1.0}]]
 }
 
@@ -210,9 +193,7 @@ foreach net $order {
     }
     paint_box metal3 [expr {$track($net) - 0.25}] $low [expr {$track($net) + 0.25}] $high
     if {$high == $summit} {
-        box [expr {$track($net) - 0.25}]um [expr {$high - 0.5}]um [expr {$track($net) + 0.25}]um ${high}um
-        label $net c metal3
-        port make
+        port_label $net metal3 [expr {$track($net) - 0.25}] [expr {$high - 0.5}] [expr {$track($net) + 0.25}] $high
     }
 }
 

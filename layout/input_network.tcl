@@ -120,11 +120,6 @@ paint_box viali [expr {$left + 0.6}] [expr {$tap - 0.085}] [expr {$right - 0.6}]
 paint_box metal1 [expr {$left + 0.5}] [expr {$tap - 0.2}] [expr {$right - 0.5}] [expr {$tap + 0.2}]
 
 # ports
-proc port_label {net layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c $layer
-    port make
-}
 set middle [expr {$y([lindex $centre 1])}]
 port_label in metal3 $left [expr {$middle - 1.0}] [expr {$left + 0.5}] [expr {$middle + 1.0}]
 port_label out metal3 [expr {$right - 0.5}] [expr {$track - 0.15}] $right [expr {$track + 0.15}]

@@ -3,13 +3,6 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# every via onto a metal2 bus, by net and height; the buses are drawn to the channel at the end
-set buses {}
-proc attach {net y x} {
-    global buses
-    dict lappend buses [list $net [format %.3f $y]] $x
-}
-
 # the kit draws at the origin, so each device is drawn once in its own cell and
 # placed by the center of its diffusion, or by its origin where it has none
 proc device {kind x y parameters {orientation {}}} {
@@ -31,17 +24,6 @@ proc device {kind x y parameters {orientation {}}} {
     }
     lassign $offset($cell) dx dy
     place $cell [format %.3f [expr {$x - $dx}]] [format %.3f [expr {$y - $dy}]] $orientation
-}
-
-# horizontal tap strip, taken to its bus at the right end
-proc tap_strip {type x1 x2 y net} {
-    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-    via via1 [expr {$x2 - 0.4}] $y
-    attach $net $y [expr {$x2 - 0.4}]
 }
 
 # stripe from the diffusion down to a bus level, or to a tap strip with no via
@@ -130,7 +112,7 @@ foreach k {0 1 2 3} {
 
 # substrate tap under the nfets and the nulling resistor
 set tap 32.0
-tap_strip p 32.5 91.0 $tap vss
+tap_to_bus p 32.5 91.0 $tap vss
 
 # nfet mirror and second stage, dummies at both ends
 set first_bus [expr {$tap + 1.8}]
@@ -205,15 +187,15 @@ foreach {y nets gates} [list \
     }
 }
 set well_top [expr {$pair_y + 3.6 + 2.15 + 0.325}]
-tap_strip n 92.0 118.0 $tail_tap tail
-tap_strip n 92.0 118.0 [expr {$well_top - 0.325}] tail
+tap_to_bus n 92.0 118.0 $tail_tap tail
+tap_to_bus n 92.0 118.0 [expr {$well_top - 0.325}] tail
 paint_box nwell 91.6 [expr {$tail_tap - 0.325}] 118.4 $well_top
 
 # bias units in the vdd well: tail (A), second stage (B), bias diode (C), dummies (D)
 set kinds {A {tail vdd ibias} B {out vdd ibias} C {ibias vdd diode} D {vdd vdd -}}
 set bias_tap [expr {$well_top + 1.35 + 0.325}]
 foreach {tap order} [list $bias_tap {D B A C A B D} [expr {$bias_tap + 4.65}] {D A A B A A D}] {
-    tap_strip n 1.0 120.0 $tap vdd
+    tap_to_bus n 1.0 120.0 $tap vdd
     set units [lmap type [split $order " "] {dict get $kinds $type}]
     set pads [islands pfet_01v8_lvt 9.5 17.0 $tap [dict create tail [expr {$tap + 0.6}] out [expr {$tap + 1.2}]] \
         2 16 $units [dict create [lsearch $order C] 2.04]]
@@ -245,9 +227,7 @@ foreach net $order {
     paint_box metal3 [expr {$track($net) - 0.25}] $low [expr {$track($net) + 0.25}] $high
 }
 foreach net $ports {
-    box [expr {$track($net) - 0.25}]um [expr {$top - 0.5}]um [expr {$track($net) + 0.25}]um ${top}um
-    label $net c metal3
-    port make
+    port_label $net metal3 [expr {$track($net) - 0.25}] [expr {$top - 0.5}] [expr {$track($net) + 0.25}] $top
 }
 
 select top cell

@@ -68,3 +68,41 @@ proc chain_row {parent x y} {
         paint_box metal1 [expr {min($outer, $strap)}] [expr {$y - 1.835}] [expr {max($outer, $strap)}] [expr {$y - 1.605}]
     }
 }
+
+# each kit device drawn once in its own cell, to be placed by the script
+proc draw_cell {cell kind parameters} {
+    set parent [cellname list self]
+    load $cell -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
+    load $parent
+}
+
+proc port_label {net layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# tap strip along y from x1 to x2, up to metal1
+proc tap {type x1 x2 y} {
+    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
+}
+
+# every via onto a metal2 bus, by net and height; a cell draws its buses to its tracks at the end
+set buses {}
+proc attach {net y x} {
+    global buses
+    dict lappend buses [list $net [format %.3f $y]] $x
+}
+
+# tap strip taken to its net's bus at the right end
+proc tap_to_bus {type x1 x2 y net} {
+    tap $type $x1 $x2 $y
+    via via1 [expr {$x2 - 0.4}] $y
+    attach $net $y [expr {$x2 - 0.4}]
+}

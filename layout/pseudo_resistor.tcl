@@ -3,19 +3,6 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-proc draw_cell {cell kind parameters} {
-    load $cell -force
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-    load pseudo_resistor
-}
-
-proc port_label {net layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
-}
-
 draw_cell pseudo_resistor_cap cap_mim_m3_1 {w 3.5 l 3.5}
 
 # stripes a, inner_a, mid, inner_b, b

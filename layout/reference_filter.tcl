@@ -3,27 +3,6 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-proc draw_cell {cell kind parameters} {
-    load $cell -force
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-    load reference_filter
-}
-
-proc port_label {net layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
-}
-
-proc tap {type x1 x2 y} {
-    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-}
-
 draw_cell reference_filter_unit pfet_01v8_lvt {w 0.42 l 20 nf 1 guard 0 botc 0}
 draw_cell reference_filter_short nfet_01v8 {w 0.42 l 8 nf 1 guard 0 botc 0}
 draw_cell reference_filter_cap cap_mim_m3_1 {w 30 l 30}

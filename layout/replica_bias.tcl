@@ -3,13 +3,6 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# every via onto a metal2 bus, by net and height; the buses are drawn to the channel at the end
-set buses {}
-proc attach {net y x} {
-    global buses
-    dict lappend buses [list $net [format %.3f $y]] $x
-}
-
 # the kit draws at the origin, so each device is drawn once in its own cell
 # and placed by the center of its diffusion
 proc device {kind x y parameters {layer pdiff,ndiff}} {
@@ -108,17 +101,6 @@ proc bus_levels {base nets {left 0}} {
 
 # horizontal tap strip with its own bus at its right end, or with none
 # where a stripe of the same net is run down onto it
-proc tap_strip {type x1 x2 y net {bus 1}} {
-    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-    if {$bus} {
-        via via1 [expr {$x2 - 0.4}] $y
-        attach $net $y [expr {$x2 - 0.4}]
-    }
-}
 
 # vertical tap beside the devices of a well, taken down to its bus
 proc tap_column {x y1 y2 net level} {
@@ -155,7 +137,7 @@ set center 83.0
 # and C B A above at the same places, so that the three taps share one centroid. The
 # control diode takes the right ends.
 set y $left
-tap_strip p $left $right $y vss
+tap_to_bus p $left $right $y vss
 foreach nets {
     {vss vss gate0 vss gate1 vss gate2 vss control vss vss}
     {vss vss gate2 vss gate1 vss gate0 vss control control}
@@ -164,7 +146,7 @@ foreach nets {
     set bottom [expr {$y + 0.6 * 7 + 0.45}]
     fingers nfet_01v8 $x [expr {$bottom + 1}] 2 16 $nets $levels control {left right}
     set y [expr {$bottom + 2 + 0.275 + 0.66}]
-    tap_strip p $left $right $y vss
+    tap_to_bus p $left $right $y vss
 }
 
 # divider diodes
@@ -176,7 +158,7 @@ for {set k 0} {$k < 6} {incr k} {lappend nets vss sum}
 lappend nets sum
 fingers nfet_01v8 $center [expr {$bottom + 1.5}] 3 12 $nets $levels sum {left right}
 set y [expr {$bottom + 3 + 0.275 + 0.66}]
-tap_strip p $left $right $y vss
+tap_to_bus p $left $right $y vss
 
 # series sink ending on drain, and the trim switches
 set levels [bus_levels [expr {$y + 0.6}] {vss - drain - sum trim_drain0 trim_drain1 trim_drain2} $left]
@@ -187,7 +169,7 @@ foreach k {0 1 2} {
         [list trim_drain$k sum] $levels trim$k
 }
 set y [expr {$bottom + 3 + 0.275 + 0.66}]
-tap_strip p $left $right $y vss
+tap_to_bus p $left $right $y vss
 set substrate $y
 
 # loop amplifier input pair well, tied to tail
@@ -267,7 +249,7 @@ foreach row {0 1 2 3 4 5} {
 set y [expr {$bottom + 12.18}]
 foreach row $rows {
     if {$row eq "tap"} {
-        tap_strip n $left $right $y vdd
+        tap_to_bus n $left $right $y vdd
         lappend wells [list [expr {$left - 0.3}] [expr {$y - 0.325}] [expr {$right + 0.3}] [expr {$y + 0.325}]]
         set y [expr {$y + 0.6}]
         continue
@@ -313,7 +295,7 @@ foreach pair {{0 1} {2 2} {1 0}} {
         # up well
         set x1 [expr {$center + $side * 0.7}]
         set x2 [expr {$center + $side * 19.26}]
-        tap_strip n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap up$k 0
+        tap n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap
         lappend wells [list [expr {min($x1, $x2)}] [expr {$tap - 0.325}] [expr {max($x1, $x2)}] [expr {$tap + 0.325}]]
         fingers pfet_01v8_lvt $follower [expr {$bottom + $lift + 2.4}] 4.8 8 $follower_nets $levels [lindex $follower_gates $k]
         fingers pfet_01v8_lvt $diode [expr {$bottom + 4}] 8 8 $diode_nets $levels [list diode $outer]
@@ -327,7 +309,7 @@ foreach pair {{0 1} {2 2} {1 0}} {
         # output well
         set x1 [expr {$center + $side * 20.66}]
         set x2 [expr {$center + $side * 30.04}]
-        tap_strip n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap well$k 0
+        tap n [expr {min($x1, $x2) + 0.3}] [expr {max($x1, $x2) - 0.3}] $tap
         lappend wells [list [expr {min($x1, $x2)}] [expr {$tap - 0.325}] [expr {max($x1, $x2)}] [expr {$tap + 0.325}]]
         fingers pfet_01v8_lvt $output [expr {$bottom + 4}] 8 8 $output_nets $levels [list diode $outer]
         set stripe [expr {$output - $side * 4.145}]

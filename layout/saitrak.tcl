@@ -78,7 +78,8 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# x: from the array's three exits to the OTA, the chain and the settle switch
+# x: from the array's three exits to the OTA, the chain and the settle switch; the
+# exits on the bottom and top edges are fixed by input_network.tcl's geometry
 lassign [terminal ota inn] inn_x inn_y
 path metal4 0.25 [list 220.7 $inn_y [expr {$inn_x - 0.25}] $inn_y]
 via via3 [expr {$inn_x - 0.25}] $inn_y
@@ -97,6 +98,8 @@ path metal3 0.2 [list 224.0 $out_y $out_x $out_y]
 path metal3 0.25 {222.8 -2.0 222.8 104.0}
 path metal3 0.25 {222.8 -2.0 197.5 -2.0 197.5 -3.25}
 path metal3 0.25 {222.8 104.0 231.65 104.0 231.65 110.3}
+
+# the settle switch's vss track carried on up between x and out
 paint_box metal3 196.25 -3.25 196.75 -0.3
 
 # n between the two pairs, on their midpoint MIMs' bottom plates
@@ -204,14 +207,17 @@ set out_far [expr {$out_x + 188.5}]
 via via2 [expr {$out_far - 0.25}] $out_y
 pin out metal2 [expr {$out_far - 0.25}] [expr {$out_y - 0.16}] 434.5 [expr {$out_y + 0.16}]
 
-# bias tree: supplies up to the rings, its reference to a pin, the buffer's bias
-# across on metal4 and the replica's over the top on metal5
-lassign [terminal bias vdd] x y
-to_ring vdd $x $y top
-lassign [terminal bias vss] x y
-to_ring vss $x $y top
-lassign [terminal bias iref] x y
-pin iref metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
+# bias tree and midrail buffer: supplies up to the rings and their inputs to pins
+foreach {name net pin_net} {bias iref iref buffer inp vref} {
+    foreach supply {vdd vss} {
+        lassign [terminal $name $supply] x y
+        to_ring $supply $x $y top
+    }
+    lassign [terminal $name $net] x y
+    pin $pin_net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
+}
+
+# the buffer's bias across on metal4 and the replica's over the top on metal5
 lassign [terminal bias buffer] x y
 lassign [terminal buffer ibias] bx by
 path metal3 0.25 [list $x $y $x 296.0]
@@ -226,22 +232,15 @@ stack $x 297.9 3 5
 path metal5 0.8 [list $x 297.9 $rx 297.9]
 stack $rx 297.9 3 5
 
-# midrail buffer: supplies, vref pin, and vmid joined from out and inn to the replica's vmid track
-lassign [terminal buffer vdd] x y
-to_ring vdd $x $y top
-lassign [terminal buffer vss] x y
-to_ring vss $x $y top
-lassign [terminal buffer inp] x y
-pin vref metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
+# vmid joined from the buffer's out and inn to the replica's vmid track
 lassign [terminal buffer out] x y
-lassign [terminal replica vmid] vx vy
 set junction [expr {$x + 0.5}]
 paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 1.25}] [expr {$y + 0.6}]
 via via3 $junction [expr {$y + 0.6}]
 path metal4 0.25 [list $junction [expr {$y + 0.6}] $junction 295.5 182.0 295.5]
 via via3 182.0 295.5
 
-# replica bias: its tracks carried on up out of the top edge
+# replica bias: its tracks carried on from their far ends up out of the top edge
 foreach {net y} {vdd 305.5 ibias 297.9 vss 310.0 vmid 295.5} {
     lassign [terminal replica $net] x -
     set bottom [dict get {vdd 244.3 ibias 239.7 vss 291.0 vmid 258.2} $net]
@@ -249,7 +248,7 @@ foreach {net y} {vdd 305.5 ibias 297.9 vss 310.0 vmid 295.5} {
 }
 via via3 167.0 305.5
 via via3 181.0 310.0
-foreach {net index} {trim\[0\] 0 trim\[1\] 1 trim\[2\] 2} {
+foreach net {trim\[0\] trim\[1\] trim\[2\]} {
     lassign [terminal replica $net] x y
     pin $net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
 }

@@ -20,17 +20,8 @@ proc device {kind x top parameters} {
     place $cell $x [format %.3f [expr {$top - [dict get $parameters w] / 2.0 + $offset}]]
 }
 
-proc tap {type x1 x2 y} {
-    paint_box ${type}subdiff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    paint_box ${type}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint_box metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
-}
-
 # via1 onto a metal2 bus, kept by net and height until the buses are drawn to the tracks
-set buses {}
-proc attach {net y x} {
+proc bus_via {net y x} {
     global buses
     via via1 $x $y
     dict lappend buses [list $net $y] $x
@@ -39,13 +30,13 @@ proc attach {net y x} {
 # source or drain stripe from the diffusion bottom down to its bus
 proc stripe {x bottom level net} {
     paint_box metal1 [expr {$x - 0.115}] [expr {$level - 0.16}] [expr {$x + 0.115}] [expr {$bottom + 0.1}]
-    attach $net $level $x
+    bus_via $net $level $x
 }
 
 # gate pad up to its bus
 proc gate {x pad level net} {
     paint_box metal1 [expr {$x - 0.115}] $pad [expr {$x + 0.115}] $level
-    attach $net $level $x
+    bus_via $net $level $x
 }
 
 # routing channel at the right, one metal3 track for each net
@@ -100,7 +91,7 @@ paint_box metal1 [expr {$left - 0.115}] [expr {$jumper - 0.115}] [expr {$right +
 # substrate tap above the nfet gate buses
 set substrate 8.5
 tap p 44.8 69.8 $substrate
-attach vss $substrate 69.5
+bus_via vss $substrate 69.5
 
 # pfet row: the MD chain as one device of eight fingers in series, and MHP
 # The kit leaves the stripes unconnected, so with the end stripes wired the inner
@@ -114,7 +105,7 @@ stripe [expr {$x_chain - 4 * $pitch}] [expr {$y - 0.42}] 9.2 vdd
 stripe [expr {$x_chain + 4 * $pitch}] [expr {$y - 0.42}] 9.8 late
 set bar_end [expr {3.5 * $pitch + 3.98}]
 paint_box metal1 [expr {$x_chain - $bar_end}] [expr {$pad - 0.115}] [expr {$x_chain + $bar_end}] [expr {$pad + 0.115}]
-attach settle [expr {$pad + 0.06}] [expr {$x_chain + $bar_end - 0.5}]
+bus_via settle [expr {$pad + 0.06}] [expr {$x_chain + $bar_end - 0.5}]
 
 set x 68.6
 device pfet_01v8 $x $y {w 0.84 l 0.15 nf 1}
@@ -127,11 +118,11 @@ set mcl_top 23.915
 set row_pitch 11.415
 set well_taps {13.5}
 tap n 0.5 69.2 13.5
-attach vdd 13.5 68.8
+bus_via vdd 13.5 68.8
 for {set row 1} {$row < 4} {incr row} {
     set y [expr {$mcl_top + ($row - 1) * $row_pitch + 1.0}]
     tap n 2.6 65.4 $y
-    attach vdd $y 65.0
+    bus_via vdd $y 65.0
     lappend well_taps $y
 }
 
@@ -147,7 +138,7 @@ for {set row 0} {$row < 4} {incr row} {
         paint_box metal1 [expr {$x - 0.115}] [lindex $well_taps $row] [expr {$x + 0.115}] [expr {$y - 9.9}]
     }
     paint_box metal1 [expr {$x_chain - $bar_end}] [expr {$pad - 0.115}] [expr {$x_chain + $bar_end}] [expr {$pad + 0.115}]
-    attach load [expr {$pad + 0.06}] [expr {$x_chain + $bar_end - 0.3}]
+    bus_via load [expr {$pad + 0.06}] [expr {$x_chain + $bar_end - 0.3}]
 }
 paint_box nwell 0.2 10.4 69.6 59.0
 

@@ -68,7 +68,7 @@ check relabel_typical {characteristics::relabel tt $places {process vdd}} "tt, 1
 check relabel_process {characteristics::relabel "ff_cold, ff_hot" $places process} ff
 check relabel_part {characteristics::relabel ss_hot $places process} ss_hot
 
-check netlist_extracted {characteristics::netlist [file join $here cases characteristics_run] ac} "extracted core"
+check netlist_extracted {characteristics::netlist [file join $here cases characteristics_run] ac} "extracted cells"
 check netlist_schematic {characteristics::netlist [file join $here cases characteristics_run] noise} schematic
 check netlist_no_runs {characteristics::netlist [file join $here cases characteristics_run] model} error
 

@@ -21,7 +21,7 @@ The corner is set by a pseudo-resistor chain across C2 whose gates track their o
 
 ## Results
 
-`signoff run signoff/saitrak.toml` judges every row below at the five corners of the locked limits (tt, ss and ff at 0 and 70 C, 1.62 and 1.98 V), with the ota, pseudo_resistor and replica_bias simulated from their extracted layout and the other cells from their schematics, at trim code 4 with a 2 pF load. Each row gives the value nearest its limit over every corner and sample with the run where it was taken, and the value at tt. The datasheet, section Electrical characteristics, gives every corner, the mismatch ranges and the runs against temperature. Both tables are typed out by `make characteristics` from the values of the same sign-off run.
+`signoff run signoff/saitrak.toml` judges every row below at the five corners of the locked limits (tt, ss and ff at 0 and 70 C, 1.62 and 1.98 V), with every leaf cell simulated from its extracted layout and the wiring between the cells from the estimates in spice/wires.spice, at trim code 4 with a 2 pF load. Each row gives the value nearest its limit over every corner and sample with the run where it was taken, and the value at tt. The datasheet, section Electrical characteristics, gives every corner, the mismatch ranges and the runs against temperature. Both tables are typed out by `make characteristics` from the values of the same sign-off run.
 
 <!-- results: typed out by flow/characteristics.tcl (make characteristics) from the last signoff run of signoff/saitrak.toml; edit the script, not this table -->
 | Row | Worst | Worst at | tt | Limit | Source |
@@ -61,11 +61,9 @@ The high-pass after trim and the supply rejection are stretch rows, and the two 
 
 ## Layout
 
-The core is drawn in Magic from one short Tcl script a cell under layout/ (`make layout`): the OTA with a common-centroid input pair, dummies and a guard ring, the chain pair, and the replica bias with its replica drawn as the same four-unit row as a chain pair, with dummy end units whose diffusions sit on the end stripe and whose gates sit on the well, and its three level shifters interleaved in one common-centroid array. Each drawn cell passes DRC and LVS under its own configuration (signoff/ota.toml, signoff/pseudo_resistor.toml, signoff/replica_bias.toml, each SIGNOFF PASS). The capacitors stay kit devices in the schematic. Layout of the core gives the matching and the extracted wells against their estimates.
+The whole channel is drawn in Magic from short Tcl scripts under layout/ (`make layout`), one for each leaf cell and one, layout/saitrak.tcl, that places the eight leaf cells and wires them with straight straps inside a vdd and a vss ring, with every pin labelled on metal. The input array holds C1's 100 units and C2 at its centre inside a ring of dummy units, with the bottom plates on in and out and the top plates on x. x leaves the array by short straps to the OTA beside it, the chain above it and the settle switch below it, and out crosses x once. The replica bias sits over the chain, so its picoamp nets drop straight onto the two pairs between vss shields. Each leaf cell passes DRC and LVS under its own configuration with one row from its block bench (signoff/CELL.toml), and the channel passes DRC and LVS as one cell under signoff/channel.toml, whose row takes the gain from the ac of the whole extraction. Layout of the channel gives the matching, the extracted capacitance against the estimates and the whole channel's figures.
 
-| ota | pseudo_resistor | replica_bias |
-|---|---|---|
-| ![ota](doc/layout_ota.png) | ![pseudo_resistor](doc/layout_pseudo_resistor.png) | ![replica_bias](doc/layout_replica_bias.png) |
+![saitrak](doc/layout_saitrak.png)
 
 ## Changes from the architecture
 
@@ -89,8 +87,8 @@ The datasheet, section Pins, lists the pins with the settle timing that the chip
 The tools are xschem, ngspice, Magic, netgen, KLayout, Verilator with g++, Tcl and `signoff`, the project's sign-off command, which must be on PATH. The kit is found through PDK_ROOT (default /opt/pdk).
 
 ```
-make sim        # draws the core, builds the model and runs every bench once at tt
-make layout     # draws the core cells into build/layout/
+make sim        # draws the channel, builds the model and runs every bench once at tt
+make layout     # draws every cell and the channel into build/layout/
 make test       # the project's own tests, then signoff run on every configuration
 make crossings  # block and channel benches at the crossings, outside sign-off
 make thd        # THD against amplitude and frequency at tt and ss_cold, outside sign-off
@@ -101,20 +99,20 @@ make artifact   # the artifact records at tt and the worst corner, outside sign-
 make records-model  # the model's long noise spectrum and the trim table, outside sign-off
 ```
 
-`make sim` netlists the leaf cells, draws the core and builds the model's testbench, then runs every bench of signoff/saitrak.toml once at one corner, four benches at a time with `signoff sim -j 2` each. `CORNER=ss_cold` picks another corner of the locked limits, and `SAMPLES=20` adds 20 fixed-seed mismatch samples to the rows that have them. It prints each bench's figures and the rows they meet or miss, and ends with one line that counts the rows met and missed and the benches that failed. A bench that exits with an error, or prints no row (no figure, for the chain bench, which has no row), counts as failed. Each bench keeps its runs and its printout (sim.log) in build/sim/BENCH/. From a fresh clone with an empty HOME, `make sim` took 2 min 51 s (11.2 CPU minutes) at tt on 8 cores with no other job running, and ended with "sim at tt: 22 rows met, 0 missed, 2 recorded with no limit, 0 of 14 benches failed".
+`make sim` netlists the leaf cells, draws every cell and the channel and builds the model's testbench, then runs every bench of signoff/saitrak.toml once at one corner, four benches at a time with `signoff sim -j 2` each. `CORNER=ss_cold` picks another corner of the locked limits, and `SAMPLES=20` adds 20 fixed-seed mismatch samples to the rows that have them. It prints each bench's figures and the rows they meet or miss, and ends with one line that counts the rows met and missed and the benches that failed. A bench that exits with an error, or prints no row (no figure, for the chain bench, which has no row), counts as failed. Each bench keeps its runs and its printout (sim.log) in build/sim/BENCH/. From a fresh clone with an empty HOME, `make sim` took 2 min 51 s (11.2 CPU minutes) at tt on 8 cores with no other job running, and ended with "sim at tt: 22 rows met, 0 missed, 2 recorded with no limit, 0 of 14 benches failed".
 
-`make test` builds the model's testbench, runs the project's tests (tests/run.tcl), then `signoff run` on signoff/saitrak.toml and on each drawn cell's configuration, and ends with the pending list and the count of the project's own tests. Only a run whose last signoff line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
+`make test` builds the model's testbench, runs the project's tests (tests/run.tcl), then `signoff run` on signoff/saitrak.toml, on each leaf cell's configuration and on the drawn channel's (signoff/channel.toml), and ends with the pending list and the count of the project's own tests. Only a run whose last signoff line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols; xschem/generate/ holds the scripts that type out the generated ones |
-| spice/ | the hand-written channel top (saitrak.spice) and estimated wire and well loads (wires.spice) |
-| layout/ | Magic Tcl for the drawn cells and the few painting procedures they share |
+| spice/ | the hand-written channel top with the estimated loads between the cells (saitrak.spice, wires.spice), and the drawn channel's netlist for its LVS (channel.spice) |
+| layout/ | Magic Tcl for each leaf cell, the channel that places them, and the few painting procedures they share |
 | benches/ | ngspice decks, one per figure group, their fixture and the measurement script for figures that ngspice does not compute |
-| signoff/ | the channel's sign-off configuration, one for each drawn cell, the locked limits and the pending list |
+| signoff/ | the channel's sign-off configuration, one for each leaf cell, one for the drawn channel, the locked limits and the pending list |
 | tests/ | tests of the project's own measurements, and of the decks that compute figures of their own, run on ideal stand-in circuits with known answers (tests/cases/ holds their inputs, tests/faults/ the planted faults) |
-| doc/ | the datasheet (datasheet.rst, with characteristics.rst typed out from the sign-off run), Design review, Design failures, Chain wells and settle, Layout of the core, Crossings, the Distortion, Artifact and Model records, and the plots |
+| doc/ | the datasheet (datasheet.rst, with characteristics.rst typed out from the sign-off run), Design review, Design failures, Chain wells and settle, Layout of the channel, Crossings, the Distortion, Artifact and Model records, and the plots |
 | model/ | the real-number model of the channel (saitrak.sv), its self-checking Verilator testbench and its README |
 | flow/ | make-target scripts, the crossings, records and plots configurations, and the plotting scripts |
