@@ -176,10 +176,10 @@ recorded, not gated.
 
 The fixedgate bench reads both channels where the gain crosses 37 dB, 3 dB
 below the nominal 40 dB, and not 3 dB below each response's own peak
-(Design review, finding 8). The replica-biased channel peaks at 40.01 dB at tt,
+(Design review, finding 8). The replica-biased channel peaks at 40.03 dB at tt,
 so its corner in this comparison lies close to the high-pass corner row at the
-same corner and temperature (257.2 Hz against 258.1 Hz at tt and 27 C, last
-sign-off run, extracted core). The high-pass corner row is the channel's
+same corner and temperature (252.1 Hz against 253.7 Hz at tt and 27 C, last
+sign-off run, extracted cells). The high-pass corner row is the channel's
 figure.
 
 .. image:: corner_temperature.png

@@ -14,8 +14,9 @@ the estimates that remain in spice/wires.spice. signoff/channel.toml judges the
 drawn channel as one cell and simulates its whole extraction, wiring included.
 Each leaf cell also has a configuration of kind analog with one row from its
 block bench at tt, ss_cold and ff_hot. The figures below come from `signoff
-run` on each configuration, every one of which ends in SIGNOFF PASS (zero DRC
-errors in KLayout's deck and Magic's full rules, and an LVS match).
+run` on each configuration in `make test`, every one of which ends in SIGNOFF
+PASS (zero DRC errors in KLayout's deck and Magic's full rules, and an LVS
+match).
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +32,15 @@ errors in KLayout's deck and Magic's full rules, and an LVS match).
    * - ota
      - ota_ugf: unity-gain frequency into 2.3 pF at least 0.8 MHz
        (block_ota)
-     - see signoff/ota.toml
+     - 0.952, 0.921, 0.968 MHz
    * - pseudo_resistor
      - pair_resistance: 1.05 to 2.0 GOhm with the gate on a bench replica
        at 37.2 pA (block_pseudo_resistor)
-     - see signoff/pseudo_resistor.toml
+     - 1.546, 1.448, 1.706 GOhm
    * - replica_bias
      - replica_current: I_F of the two halves in parallel, 60 to 90 pA
        (block_replica_bias)
-     - see signoff/replica_bias.toml
+     - 79.90, 77.40, 83.96 pA
    * - reference_filter
      - filter_capacitance: 12 to 40 pF at vfilt (block_reference_filter)
      - 20.93, 23.37, 18.66 pF
@@ -184,23 +185,24 @@ signoff/saitrak.toml`), at trim code 4:
      - f_lp, whole / leaves
    * - tt
      - 39.894 dB
-     - 39.871 dB
+     - 39.874 dB
      - 255.4 / 253.7 Hz
-     - 27369 / 27274 Hz
+     - 27369 / 27264 Hz
    * - ss_cold
      - 39.813 dB
-     - 39.793 dB
+     - 39.796 dB
      - 232.4 / 231.0 Hz
-     - 27924 / 27828 Hz
+     - 27924 / 27818 Hz
    * - ff_hot
      - 39.943 dB
-     - 39.916 dB
+     - 39.919 dB
      - 278.6 / 276.1 Hz
-     - 26292 / 26223 Hz
+     - 26292 / 26212 Hz
 
-The drawn wiring adds 0.02 to 0.03 dB of gain and moves both corners by under
+The drawn wiring adds about 0.02 dB of gain and moves both corners by under
 1 % against the estimated loads, so the estimates in spice/wires.spice err on
 the heavy side at x and out and are kept for the channel's own configuration.
+
 Matching
 --------
 

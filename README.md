@@ -26,35 +26,35 @@ The corner is set by a pseudo-resistor chain across C2 whose gates track their o
 <!-- results: typed out by flow/characteristics.tcl (make characteristics) from the last signoff run of signoff/saitrak.toml; edit the script, not this table -->
 | Row | Worst | Worst at | tt | Limit | Source |
 |---|---|---|---|---|---|
-| Midband gain at 1 kHz | 39.69 dB | ff_cold | 39.85 dB | at least 39, at most 41 dB | extracted core |
-| High-pass -3 dB corner | 209.9 Hz | ss_hot | 258.1 Hz | at least 150, at most 450 Hz | extracted core |
-| High-pass -3 dB corner, 20 mismatch samples at every corner | 181.7 Hz | ss_hot, sample 9 | 219.9 to 276.4 Hz | at least 150, at most 450 Hz | extracted core |
-| Low-pass -3 dB corner | 26365 Hz | ff_hot | 27445 Hz | at least 8000 Hz | extracted core |
-| Input-referred noise, 200 Hz to 10 kHz | 4.76 uVrms | ff_hot | 4.235 uVrms | at most 6 uVrms | extracted core |
-| THD at 1 kHz, 2 mVpp input | 0.8683 % | ff_hot | 0.6783 % | at most 1 % | extracted core |
-| Phase margin of the OTA loop | 85.66 deg | ss_cold | 86.1 deg | at least 55 deg | extracted core |
-| Phase margin of the buffer loop | 89.43 deg | ff_hot | 98.99 deg | at least 55 deg | extracted core |
-| Supply current at 1.8 V and 27 C | 13.27 uA | ff, 1.8 V, 27 C | 13.25 uA | at most 15 uA | extracted core |
-| Transient gain of the whole channel at 1 kHz, typical corner | 39.75 dB | tt | 39.75 dB | at least 39, at most 41 dB | extracted core |
-| Transient gain of the whole channel at 1 kHz | 39.72 dB | ff_hot | 39.75 dB | at least 39, at most 41 dB | extracted core |
-| Output within 10 mV of its final level after the supply ramp | 5.69 ms | ss_hot | 5.24 ms | at most 10 ms | extracted core |
-| High-pass corner of the model against the transistors | 2.001 % | ff, 1.98 V, 70 C | 0.8991 % | at most 10 % | model against the extracted core |
-| High-pass corner after trim | 248.6 Hz | ff_cold | 258.1 Hz | at least 200, at most 320 Hz | extracted core |
-| Input-referred supply rejection at 1 kHz | 81.69 dB | ff_cold | 83.52 dB | at least 40 dB | extracted core |
-| High-pass corner with the pseudo-resistor gate at a fixed voltage | 3.58 to 6593 Hz |  | 259.1 Hz | no limit | extracted core |
-| High-pass corner with the replica-biased gate, same runs | 210 to 310.9 Hz |  | 257.2 Hz | no limit | extracted core |
-| High-pass -3 dB corner, mean plus and minus three sigma of 20 mismatch samples at each corner | 174.7 Hz | ss_hot, 3 sigma of 20 samples | 210.2 to 299.7 Hz | at least 150, at most 450 Hz | extracted core |
-| Phase margin of the OTA loop while settle is high and the reset switch ties x to out | 59.88 deg | ss_cold | 63 deg | at least 55 deg | extracted core |
-| Phase margin of the buffer loop while settle is high | 79.34 deg | ff_hot | 91.03 deg | at least 55 deg | extracted core |
-| Start-up after the supply ramp, 20 mismatch samples | 5.89 ms | tt, sample 9 | 4.94 to 5.89 ms | at most 10 ms | extracted core |
-| Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point | 0 ms | tt | 0 ms | at most 1 ms | extracted core |
-| Settle release, 20 mismatch samples | 0 ms | tt, sample 1 | 0 to 0 ms | at most 1 ms | extracted core |
-| Largest distance of out from its operating point from 20 us after settle falls, with a 50 mV input step 0.2 ms into the pulse | 6.226 mV | ff_cold | 0.9861 mV | at most 10 mV | extracted core |
-| Largest distance of out after settle release with an input step, 20 mismatch samples | 1.102 mV | tt, sample 15 | 0.4531 to 1.102 mV | at most 10 mV | extracted core |
-| Highest return ratio of either midpoint loop, broken at its level shifter input | 0.3211 | ff_hot | 0.2565 | at most 0.5 | extracted core |
-| Phase margin of the replica loop in the channel, trim code 4 | 97.95 deg | ff_cold | 98.62 deg | at least 55 deg | extracted core |
-| Phase margin of the replica loop, trim code 0 | 98.07 deg | ff_cold | 98.22 deg | at least 55 deg | extracted core |
-| Phase margin of the replica loop, trim code 7 | 98.63 deg | ff_cold | 99.67 deg | at least 55 deg | extracted core |
+| Midband gain at 1 kHz | 39.72 dB | ff_cold | 39.87 dB | at least 39, at most 41 dB | extracted cells |
+| High-pass -3 dB corner | 209.6 Hz | ss_hot | 253.7 Hz | at least 150, at most 450 Hz | extracted cells |
+| High-pass -3 dB corner, 20 mismatch samples at every corner | 193.8 Hz | ss_hot, sample 18 | 232.6 to 291.6 Hz | at least 150, at most 450 Hz | extracted cells |
+| Low-pass -3 dB corner | 26212 Hz | ff_hot | 27264 Hz | at least 8000 Hz | extracted cells |
+| Input-referred noise, 200 Hz to 10 kHz | 4.735 uVrms | ff_hot | 4.217 uVrms | at most 6 uVrms | extracted cells |
+| THD at 1 kHz, 2 mVpp input | 0.8585 % | ff_hot | 0.6686 % | at most 1 % | extracted cells |
+| Phase margin of the OTA loop | 85.7 deg | ss_cold | 86.14 deg | at least 55 deg | extracted cells |
+| Phase margin of the buffer loop | 89.56 deg | ff_hot | 99.24 deg | at least 55 deg | extracted cells |
+| Supply current at 1.8 V and 27 C | 13.27 uA | ff, 1.8 V, 27 C | 13.26 uA | at most 15 uA | extracted cells |
+| Transient gain of the whole channel at 1 kHz, typical corner | 39.77 dB | tt | 39.77 dB | at least 39, at most 41 dB | extracted cells |
+| Transient gain of the whole channel at 1 kHz | 39.73 dB | ff_hot | 39.77 dB | at least 39, at most 41 dB | extracted cells |
+| Output within 10 mV of its final level after the supply ramp | 4.89 ms | tt | 4.89 ms | at most 10 ms | extracted cells |
+| High-pass corner of the model against the transistors | 1.996 % | ff, 1.98 V, 70 C | 0.8839 % | at most 10 % | model against the extracted cells |
+| High-pass corner after trim | 243.8 Hz | ff_cold | 253.7 Hz | at least 200, at most 320 Hz | extracted cells |
+| Input-referred supply rejection at 1 kHz | 83.27 dB | ff_hot | 85.41 dB | at least 40 dB | extracted cells |
+| High-pass corner with the pseudo-resistor gate at a fixed voltage | 3.516 to 6433 Hz |  | 254 Hz | no limit | extracted cells |
+| High-pass corner with the replica-biased gate, same runs | 209.1 to 303.8 Hz |  | 252.1 Hz | no limit | extracted cells |
+| High-pass -3 dB corner, mean plus and minus three sigma of 20 mismatch samples at each corner | 175 Hz | ss_hot, 3 sigma of 20 samples | 207.3 to 305.5 Hz | at least 150, at most 450 Hz | extracted cells |
+| Phase margin of the OTA loop while settle is high and the reset switch ties x to out | 60.28 deg | ss_hot | 63.4 deg | at least 55 deg | extracted cells |
+| Phase margin of the buffer loop while settle is high | 79.57 deg | ff_hot | 91.23 deg | at least 55 deg | extracted cells |
+| Start-up after the supply ramp, 20 mismatch samples | 5.29 ms | tt, sample 1 | 4.44 to 5.29 ms | at most 10 ms | extracted cells |
+| Time after a 1 ms settle pulse while running until out stays within 10 mV of its operating point | 0 ms | tt | 0 ms | at most 1 ms | extracted cells |
+| Settle release, 20 mismatch samples | 0 ms | tt, sample 1 | 0 to 0 ms | at most 1 ms | extracted cells |
+| Largest distance of out from its operating point from 20 us after settle falls, with a 50 mV input step 0.2 ms into the pulse | 2.27 mV | ss_hot | 0.5763 mV | at most 10 mV | extracted cells |
+| Largest distance of out after settle release with an input step, 20 mismatch samples | 1.464 mV | tt, sample 10 | 0.4639 to 1.464 mV | at most 10 mV | extracted cells |
+| Highest return ratio of either midpoint loop, broken at its level shifter input | 0.3215 | ff_hot | 0.2564 | at most 0.5 | extracted cells |
+| Phase margin of the replica loop in the channel, trim code 4 | 97.95 deg | ff_cold | 98.62 deg | at least 55 deg | extracted cells |
+| Phase margin of the replica loop, trim code 0 | 98.06 deg | ff_cold | 98.22 deg | at least 55 deg | extracted cells |
+| Phase margin of the replica loop, trim code 7 | 98.62 deg | ff_cold | 99.68 deg | at least 55 deg | extracted cells |
 <!-- end of results -->
 
 The high-pass after trim and the supply rejection are stretch rows, and the two fixed-gate rows are recorded with no limit. The datasheet also gives the fixed-gate corner beside the replica-biased one from 0 to 70 C, the supply current by block, the noise efficiency factor, the model against the transistors, the trim table and the area. The Distortion records (`make thd`), the Artifact records (`make artifact`) and the Model records (`make records-model`) are run outside CI and gate nothing. The block benches and the channel's ac, tran, noise and loop benches were also run at four crossings of the specification's ranges outside sign-off (`make crossings`), with every row met, and Crossings keeps the figures.
