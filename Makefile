@@ -86,7 +86,7 @@ build/records/thd.txt:
 doc/thd_amplitude.png: build/records/thd.txt flow/plot_thd.py | $(PLOT_PYTHON)
 	$(PLOT_PYTHON) flow/plot_thd.py $< $@
 
-# response and corner against temperature, from signoff sim runs on the extracted core
+# response and corner against temperature, from signoff sim runs on the extracted cells
 build/plots/response.txt: flow/plots.tcl flow/plots.toml benches/plots/response.sp benches/fixture.spice spice/saitrak.spice $(NETLISTS) $(LAYOUTS)
 	tclsh flow/plots.tcl response
 

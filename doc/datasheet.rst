@@ -155,7 +155,7 @@ Frequency response
 Gain against frequency at the five corners from 10 Hz to 1 MHz, with the
 limits of the gain, high-pass and low-pass rows marked, from `make plots`
 (flow/plots.tcl, `signoff sim` of benches/plots/response.sp on
-flow/plots.toml, extracted core, trim code 4, 2 pF load).
+flow/plots.toml, extracted cells, trim code 4, 2 pF load).
 
 .. image:: response.png
    :width: 600
@@ -169,7 +169,7 @@ channel with the chain gates on one fixed voltage, chosen for 250 Hz at tt and
 the replica-biased corner stays within the limits. The plot gives both from 0
 to 70 C in 10 C steps at tt (1.8 V), ss (1.62 V, resistors and capacitors
 high) and ff (1.98 V, low), from the fixedgate bench (`make plots`,
-flow/plots.tcl, `signoff sim` on flow/plots.toml, extracted core). The table
+flow/plots.tcl, `signoff sim` on flow/plots.toml, extracted cells). The table
 under Electrical characteristics (Against temperature) gives the same bench's
 figures at 0, 27 and 70 C from the sign-off run. The fixed-gate corner is
 recorded, not gated.
@@ -207,7 +207,7 @@ Linearity
 The chain across C2 makes most of the distortion, and it grows quickly above
 the 2 mVpp of the THD row. The distortion records give THD against input
 amplitude (0.5 to 5 mVpp) and against frequency (100 Hz to 5 kHz) at tt and
-ss_cold, with the 1 % crossing in amplitude (`make thd`, extracted core).
+ss_cold, with the 1 % crossing in amplitude (`make thd`, extracted cells).
 
 .. image:: thd_amplitude.png
 
@@ -247,7 +247,7 @@ The chip must provide:
 
 The artifact records give the recovery from a 50 mV step with and without a
 1 ms settle pulse, from a -1 V step, and the power-up without a settle pulse,
-at tt and ss_cold (`make artifact`, extracted core).
+at tt and ss_cold (`make artifact`, extracted cells).
 
 Real-number model
 -----------------
@@ -268,7 +268,7 @@ The agreement row holds the model's high-pass corner to within 10 % of the
 transistors' at 0, 27 and 70 C at every corner. The table under Electrical
 characteristics (Model against the transistors) gives both sides from the
 sign-off run, the model's figures from its testbench and the transistors' from
-the channel's ac, extracted core. The model's high-pass corner lies about 1 %
+the channel's ac, extracted cells. The model's high-pass corner lies about 1 %
 above the transistors' at every corner and temperature, and its low-pass
 corner a few percent below. Neither offset was traced further (Design
 failures, Model high-pass corner). The model carries only the OTA's and the

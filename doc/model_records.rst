@@ -6,10 +6,10 @@ Model records
 Every figure here comes from the real-number model (model/saitrak.sv) unless it
 is named as the transistors' own. The model runs in its testbench
 (build/model/saitrak_tb) on parameters that the model bench (benches/model.tcl)
-takes from block runs on the extracted core, with the ota, pseudo_resistor and
-replica_bias from their extracted layout and the other cells from their
-schematics. The records are made by `make records-model` outside CI, with seed 1
-for ngspice and for the model's noise generator.
+takes from block runs on every leaf cell's extracted layout, with the wiring
+between the cells from the estimates in spice/wires.spice. The records are
+made by `make records-model` outside CI, with seed 1 for ngspice and for the
+model's noise generator.
 
 Input-referred noise
 --------------------
@@ -33,28 +33,28 @@ single bin, so the recorded density scatters there by about 20 %.
      - Model, recorded (nV/rtHz)
      - Model, expected (nV/rtHz)
    * - 1
-     - 17325
-     - 14139
+     - 17003
+     - 13874
    * - 10
-     - 1270
-     - 1428
+     - 1247
+     - 1403
    * - 100
-     - 170
-     - 176
+     - 168
+     - 173
    * - 1000
+     - 50.3
      - 50.5
-     - 50.8
    * - 10000
+     - 38.2
      - 38.3
-     - 38.5
    * - 20000
-     - 37.7
-     - 37.8
+     - 37.5
+     - 37.6
 
 Over 200 Hz to 10 kHz the record integrates to
-4.28 uVrms, and the model bench's
-shorter run (two records of 131 ms) gives 4.20 uVrms.
-The transistors' figure from .noise over the same band is 4.24 uVrms
+4.26 uVrms, and the model bench's
+shorter run (two records of 131 ms) gives 4.18 uVrms.
+The transistors' figure from .noise over the same band is 4.22 uVrms
 (`signoff sim signoff/saitrak.toml noise --corner tt`, with the same cells
 extracted). The model carries the ota and the chain only, so the buffer,
 filter, replica and source shares are missing from it.
@@ -68,27 +68,27 @@ plot (`make plots`, flow/plot_noise.py on build/model_records/noise_density.txt)
    * - Parameter
      - Value
    * - C1 (pF)
-     - 20.604
+     - 20.998
    * - C2 (fF)
-     - 206.05
+     - 209.45
    * - Added to C2 by the chain, wiring and switch (fF)
-     - 1.7049
+     - 1.9066
    * - Shunt at x (pF)
-     - 1.8697
+     - 1.8984
    * - Shunt at out besides the load (fF)
-     - 278.55
+     - 297.01
    * - Chain resistance (GOhm)
-     - 2.954
+     - 2.9538
    * - OTA gm (uS)
-     - 44.824
+     - 44.989
    * - OTA output conductance (nS)
-     - 2.3977
+     - 2.4086
    * - OTA white noise (nV/rtHz)
-     - 33.701
+     - 33.577
    * - OTA 1/f corner (Hz)
-     - 734.59
+     - 734.6
    * - Chain noise current (fA/rtHz)
-     - 1.7994
+     - 1.7995
 
 High-pass corner over trim and temperature
 ------------------------------------------

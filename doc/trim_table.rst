@@ -1,7 +1,7 @@
 .. made by flow/model_records.tcl (make records-model); edit the script, not this file
 
 These corners come from the real-number model, with its parameters from block
-runs on the extracted core as described in the model records. At each corner
+runs on the extracted cells as described in the model records. At each corner
 and temperature the chain's resistance is taken from the block
 deck at trim codes 0 to 7, and the model's high-pass corner is measured with the
 other parameters from code 4. The chosen code is the one whose corner lies
@@ -28,93 +28,93 @@ tt, 1.8 V
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 163.3
-     - 189.6
-     - 215.8
-     - 241.9
-     - 267.8
-     - 293.6
-     - 319.2
-     - 344.6
-     - 3
-     - 241.9
-   * - 10
-     - 160.4
+     - 160.5
      - 186.4
-     - 212.2
+     - 212.1
      - 237.8
-     - 263.3
-     - 288.7
-     - 313.9
-     - 339.0
+     - 263.2
+     - 288.6
+     - 313.7
+     - 338.8
      - 3
      - 237.8
-   * - 20
+   * - 10
      - 157.7
      - 183.2
-     - 208.5
+     - 208.6
      - 233.8
      - 258.9
      - 283.8
-     - 308.7
-     - 333.3
+     - 308.6
+     - 333.2
      - 4
      - 258.9
-   * - 30
-     - 154.9
+   * - 20
+     - 155.0
      - 180.0
-     - 204.9
-     - 229.7
-     - 254.4
+     - 205.0
+     - 229.8
+     - 254.5
      - 279.0
      - 303.4
      - 327.7
      - 4
-     - 254.4
-   * - 40
-     - 152.2
-     - 176.8
-     - 201.3
+     - 254.5
+   * - 30
+     - 152.3
+     - 176.9
+     - 201.4
      - 225.8
-     - 250.0
-     - 274.2
-     - 298.2
-     - 322.1
+     - 250.1
+     - 274.3
+     - 298.3
+     - 322.2
      - 4
-     - 250.0
+     - 250.1
+   * - 40
+     - 149.7
+     - 173.9
+     - 198.0
+     - 222.0
+     - 245.8
+     - 269.6
+     - 293.2
+     - 316.7
+     - 4
+     - 245.8
    * - 50
-     - 149.6
-     - 173.8
-     - 197.8
-     - 221.8
-     - 245.7
-     - 269.4
-     - 293.0
-     - 316.5
+     - 147.2
+     - 171.1
+     - 194.7
+     - 218.3
+     - 241.8
+     - 265.2
+     - 288.4
+     - 311.5
      - 4
-     - 245.7
+     - 241.8
    * - 60
-     - 147.1
-     - 170.8
-     - 194.4
-     - 217.9
-     - 241.3
-     - 264.6
-     - 287.8
-     - 310.8
-     - 4
-     - 241.3
+     - 145.3
+     - 168.7
+     - 192.0
+     - 215.2
+     - 238.2
+     - 261.2
+     - 284.0
+     - 306.8
+     - 5
+     - 261.2
    * - 70
      - 144.5
-     - 167.6
-     - 190.6
-     - 213.6
-     - 236.4
-     - 259.1
-     - 281.7
-     - 304.2
+     - 167.5
+     - 190.4
+     - 213.1
+     - 235.8
+     - 258.4
+     - 280.8
+     - 303.1
      - 5
-     - 259.1
+     - 258.4
 
 ss, 1.62 V, res and cap high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -134,93 +134,93 @@ ss, 1.62 V, res and cap high
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 142.5
-     - 165.6
-     - 188.6
-     - 211.4
-     - 234.2
-     - 256.7
-     - 279.1
-     - 301.4
+     - 140.4
+     - 163.1
+     - 185.8
+     - 208.2
+     - 230.6
+     - 252.9
+     - 275.0
+     - 296.9
      - 5
-     - 256.7
+     - 252.9
    * - 10
-     - 140.0
-     - 162.7
-     - 185.3
-     - 207.8
-     - 230.2
-     - 252.4
-     - 274.5
-     - 296.4
+     - 137.9
+     - 160.3
+     - 182.6
+     - 204.7
+     - 226.7
+     - 248.6
+     - 270.4
+     - 292.0
      - 5
-     - 252.4
+     - 248.6
    * - 20
-     - 137.6
-     - 159.9
-     - 182.2
-     - 204.3
-     - 226.3
-     - 248.2
-     - 269.9
-     - 291.5
+     - 135.5
+     - 157.5
+     - 179.4
+     - 201.2
+     - 222.9
+     - 244.4
+     - 265.9
+     - 287.1
      - 5
-     - 248.2
+     - 244.4
    * - 30
-     - 135.2
-     - 157.1
-     - 179.0
-     - 200.8
-     - 222.4
-     - 243.9
-     - 265.3
-     - 286.6
+     - 133.1
+     - 154.8
+     - 176.3
+     - 197.8
+     - 219.1
+     - 240.3
+     - 261.4
+     - 282.3
      - 5
-     - 243.9
+     - 240.3
    * - 40
-     - 132.8
-     - 154.4
-     - 175.9
-     - 197.3
-     - 218.6
-     - 239.8
-     - 260.8
-     - 281.7
-     - 5
-     - 239.8
+     - 130.9
+     - 152.2
+     - 173.3
+     - 194.4
+     - 215.4
+     - 236.3
+     - 257.0
+     - 277.6
+     - 6
+     - 257.0
    * - 50
-     - 130.6
-     - 151.8
-     - 172.9
-     - 193.9
-     - 214.8
-     - 235.6
-     - 256.3
-     - 276.9
+     - 128.8
+     - 149.7
+     - 170.5
+     - 191.3
+     - 211.9
+     - 232.4
+     - 252.8
+     - 273.0
      - 6
-     - 256.3
+     - 252.8
    * - 60
-     - 128.4
-     - 149.2
-     - 169.9
-     - 190.6
-     - 211.1
-     - 231.5
-     - 251.8
-     - 271.9
+     - 127.1
+     - 147.7
+     - 168.2
+     - 188.5
+     - 208.8
+     - 229.0
+     - 249.0
+     - 268.9
      - 6
-     - 251.8
+     - 249.0
    * - 70
-     - 126.3
-     - 146.6
+     - 126.5
+     - 146.7
      - 166.8
-     - 186.9
-     - 206.9
-     - 226.8
-     - 246.6
-     - 266.2
+     - 186.8
+     - 206.7
+     - 226.5
+     - 246.2
+     - 265.7
      - 6
-     - 246.6
+     - 246.2
 
 ff, 1.98 V, res and cap low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,91 +240,91 @@ ff, 1.98 V, res and cap low
      - Chosen code
      - Corner at it (Hz)
    * - 0
-     - 188.8
-     - 219.0
-     - 249.1
-     - 279.0
-     - 308.7
-     - 338.2
-     - 367.6
-     - 396.9
+     - 185.1
+     - 214.7
+     - 244.2
+     - 273.5
+     - 302.7
+     - 331.6
+     - 360.4
+     - 389.1
      - 2
-     - 249.1
+     - 244.2
    * - 10
-     - 185.5
-     - 215.2
-     - 244.8
-     - 274.2
-     - 303.5
-     - 332.6
-     - 361.6
-     - 390.3
+     - 181.9
+     - 211.1
+     - 240.1
+     - 268.9
+     - 297.6
+     - 326.1
+     - 354.5
+     - 382.7
      - 2
-     - 244.8
+     - 240.1
    * - 20
-     - 182.2
-     - 211.5
-     - 240.6
-     - 269.5
-     - 298.3
-     - 326.9
-     - 355.4
-     - 383.8
+     - 178.7
+     - 207.4
+     - 235.9
+     - 264.3
+     - 292.5
+     - 320.6
+     - 348.5
+     - 376.3
      - 2
-     - 240.6
+     - 235.9
    * - 30
-     - 179.0
-     - 207.8
-     - 236.3
-     - 264.8
-     - 293.1
-     - 321.3
-     - 349.3
-     - 377.2
-     - 2
-     - 236.3
+     - 175.5
+     - 203.7
+     - 231.8
+     - 259.7
+     - 287.5
+     - 315.1
+     - 342.6
+     - 369.9
+     - 3
+     - 259.7
    * - 40
-     - 175.8
-     - 204.1
-     - 232.2
-     - 260.1
-     - 288.0
-     - 315.7
-     - 343.2
-     - 370.6
+     - 172.5
+     - 200.2
+     - 227.8
+     - 255.2
+     - 282.5
+     - 309.6
+     - 336.7
+     - 363.5
      - 3
-     - 260.1
+     - 255.2
    * - 50
-     - 172.7
-     - 200.5
-     - 228.1
-     - 255.5
-     - 282.9
-     - 310.1
-     - 337.1
-     - 364.1
-     - 3
-     - 255.5
-   * - 60
-     - 169.8
-     - 196.9
+     - 169.6
+     - 196.8
      - 223.9
      - 250.9
      - 277.7
-     - 304.3
-     - 330.9
-     - 357.3
+     - 304.4
+     - 331.0
+     - 357.4
      - 3
      - 250.9
-   * - 70
-     - 166.7
-     - 193.2
-     - 219.5
-     - 245.7
-     - 271.8
-     - 297.8
-     - 323.7
-     - 349.4
+   * - 60
+     - 167.3
+     - 194.1
+     - 220.7
+     - 247.1
+     - 273.5
+     - 299.8
+     - 325.8
+     - 351.8
      - 3
-     - 245.7
+     - 247.1
+   * - 70
+     - 166.3
+     - 192.6
+     - 218.7
+     - 244.7
+     - 270.6
+     - 296.3
+     - 322.0
+     - 347.5
+     - 3
+     - 244.7
 

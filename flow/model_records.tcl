@@ -130,9 +130,9 @@ lappend lines "Every figure here comes from the real-number model (model/saitrak
     "is named as the transistors' own. The model runs in its testbench" \
     "(build/model/saitrak_tb) on parameters that the model bench (benches/model.tcl)" \
     "takes from block runs on every leaf cell's extracted layout, with the wiring" \
-    "between the cells from the estimates in spice/wires.spice. The records are made" \
-    "by `make records-model` outside CI, with seed 1" \
-    "for ngspice and for the model's noise generator." ""
+    "between the cells from the estimates in spice/wires.spice. The records are" \
+    "made by `make records-model` outside CI, with seed 1 for ngspice and for the" \
+    "model's noise generator." ""
 
 lappend lines "Input-referred noise" "--------------------" ""
 if {[llength $densities] && $modelRun ne {}} {

@@ -39,7 +39,7 @@ if kind == "response":
     axes.set_ylim(0, 45)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.legend(title="extracted core", fontsize=7, title_fontsize=7, loc="upper left",
+    axes.legend(title="extracted cells", fontsize=7, title_fontsize=7, loc="upper left",
                 bbox_to_anchor=(1.01, 1), borderaxespad=0)
 
 elif kind == "corner_temperature":
@@ -61,7 +61,7 @@ elif kind == "corner_temperature":
     axes.set_ylim(1, 1e6)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("high-pass corner (Hz)")
-    axes.legend(title="extracted core", fontsize=7, title_fontsize=7, ncol=2, loc="upper left")
+    axes.legend(title="extracted cells", fontsize=7, title_fontsize=7, ncol=2, loc="upper left")
 
 else:
     sys.exit(f"plot_curves: unknown plot {kind}")
