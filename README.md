@@ -99,7 +99,7 @@ make artifact   # the artifact records at tt and the worst corner, outside sign-
 make records-model  # the model's long noise spectrum and the trim table, outside sign-off
 ```
 
-`make sim` netlists the leaf cells, draws every cell and the channel and builds the model's testbench, then runs every bench of signoff/saitrak.toml once at one corner, four benches at a time with `signoff sim -j 2` each. `CORNER=ss_cold` picks another corner of the locked limits, and `SAMPLES=20` adds 20 fixed-seed mismatch samples to the rows that have them. It prints each bench's figures and the rows they meet or miss, and ends with one line that counts the rows met and missed and the benches that failed. A bench that exits with an error, or prints no row (no figure, for the chain bench, which has no row), counts as failed. Each bench keeps its runs and its printout (sim.log) in build/sim/BENCH/. From a fresh clone with an empty HOME, `make sim` took 2 min 51 s (11.2 CPU minutes) at tt on 8 cores with no other job running, and ended with "sim at tt: 22 rows met, 0 missed, 2 recorded with no limit, 0 of 14 benches failed".
+`make sim` netlists the leaf cells, draws every cell and the channel and builds the model's testbench, then runs every bench of signoff/saitrak.toml once at one corner, four benches at a time with `signoff sim -j 2` each. `CORNER=ss_cold` picks another corner of the locked limits, and `SAMPLES=20` adds 20 fixed-seed mismatch samples to the rows that have them. It prints each bench's figures and the rows they meet or miss, and ends with one line that counts the rows met and missed and the benches that failed. A bench that exits with an error, or prints no row (no figure, for the chain bench, which has no row), counts as failed. Each bench keeps its runs and its printout (sim.log) in build/sim/BENCH/. From a fresh clone with an empty HOME, `make sim` took 2 min 26 s at tt on 8 cores with no other job running, drawing every cell and the channel first, and ended with "sim at tt: 22 rows met, 0 missed, 2 recorded with no limit, 0 of 14 benches failed".
 
 `make test` builds the model's testbench, runs the project's tests (tests/run.tcl), then `signoff run` on signoff/saitrak.toml, on each leaf cell's configuration and on the drawn channel's (signoff/channel.toml), and ends with the pending list and the count of the project's own tests. Only a run whose last signoff line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
