@@ -4,7 +4,8 @@ CELLS := input_network ota pseudo_resistor replica_bias reference_filter bias_tr
 # longest first, so that the pool ends with short runs
 BENCHES := model release fixedgate tran startup trim loop replica_loop midpoint psrr noise ac supply chain
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-DRAWN := input_network ota pseudo_resistor replica_bias reference_filter bias_tree midrail_buffer settle_switch
+# every leaf cell is drawn
+DRAWN := $(CELLS)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

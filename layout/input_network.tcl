@@ -3,10 +3,7 @@ drc off
 
 source [file join [file dirname [info script]] paint.tcl]
 
-load input_network_unit -force
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10 ccov 20}]
-load input_network
+draw_cell input_network_unit cap_mim_m3_1 {w 10 l 10 ccov 20}
 
 # 17 x 9 units at the kit's array pitch: the outer ring and the four corners of the
 # active 15 x 7 are dummies, C2 sits at the centre and the other 100 are C1

@@ -5,13 +5,9 @@ source [file join [file dirname [info script]] paint.tcl]
 
 proc draw_device {kind x y parameters} {
     global drawn
-    set defaults [sky130::sky130_fd_pr__${kind}_defaults]
     set cell ota_${kind}_[join [lmap {key value} $parameters {string map {. p} $value}] _]
     if {![info exists drawn($cell)]} {
-        load $cell -force
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__${kind}_draw [dict merge $defaults $parameters]
-        load ota
+        draw_cell $cell $kind $parameters
         set drawn($cell) 1
     }
     place $cell $x $y

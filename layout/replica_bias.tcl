@@ -99,9 +99,6 @@ proc bus_levels {base nets {left 0}} {
     return $levels
 }
 
-# horizontal tap strip with its own bus at its right end, or with none
-# where a stripe of the same net is run down onto it
-
 # vertical tap beside the devices of a well, taken down to its bus
 proc tap_column {x y1 y2 net level} {
     global wells

@@ -31,7 +31,6 @@ proc at {name x y} {
     switch -- $orientation {
         {} {list [expr {$ox + $x}] [expr {$oy + $y}]}
         v {list [expr {$ox + $x}] [expr {$oy - $y}]}
-        h {list [expr {$ox - $x}] [expr {$oy + $y}]}
         270 {list [expr {$ox - $y}] [expr {$oy + $x}]}
     }
 }
@@ -69,13 +68,6 @@ proc stack {x y from to} {
             via via$level $x $y
         }
     }
-}
-
-proc pin {net layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c $layer
-    port make
 }
 
 # x: from the array's three exits to the OTA, the chain and the settle switch; the
@@ -205,7 +197,7 @@ path metal3 0.25 [list 415.0 238.5 415.0 $ibias_y]
 path metal3 0.2 [list 415.0 $ibias_y [expr {$ibias_x - 0.2}] $ibias_y]
 set out_far [expr {$out_x + 188.5}]
 via via2 [expr {$out_far - 0.25}] $out_y
-pin out metal2 [expr {$out_far - 0.25}] [expr {$out_y - 0.16}] 434.5 [expr {$out_y + 0.16}]
+port_label out metal2 [expr {$out_far - 0.25}] [expr {$out_y - 0.16}] 434.5 [expr {$out_y + 0.16}]
 
 # bias tree and midrail buffer: supplies up to the rings and their inputs to pins
 foreach {name net pin_net} {bias iref iref buffer inp vref} {
@@ -214,7 +206,7 @@ foreach {name net pin_net} {bias iref iref buffer inp vref} {
         to_ring $supply $x $y top
     }
     lassign [terminal $name $net] x y
-    pin $pin_net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
+    port_label $pin_net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
 }
 
 # the buffer's bias across on metal4 and the replica's over the top on metal5
@@ -250,7 +242,7 @@ via via3 167.0 305.5
 via via3 181.0 310.0
 foreach net {trim\[0\] trim\[1\] trim\[2\]} {
     lassign [terminal replica $net] x y
-    pin $net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
+    port_label $net metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 311.5
 }
 
 # reference filter's vss to the bias tree's vss track above it
@@ -268,7 +260,7 @@ lassign [terminal settle settle] sx sy
 path metal5 0.8 [list 200.0 313.5 424.2 313.5 424.2 -69.5 $sx -69.5]
 stack $sx -69.5 3 5
 path metal3 0.25 [list $sx -69.5 $sx $sy]
-pin settle metal5 199.2 312.7 201.0 314.3
+port_label settle metal5 199.2 312.7 201.0 314.3
 
 # vmid from the buffer round the far side to the settle switch
 lassign [terminal settle vmid] sx sy
@@ -290,11 +282,11 @@ to_ring vss 1.0 $y left
 
 # in
 lassign [terminal input in] x y
-pin in metal3 -12.5 [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+port_label in metal3 -12.5 [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 
 # supply pins on the rings
-pin vdd metal4 -8.0 100.0 -5.0 103.0
-pin vss metal4 -12.5 100.0 -9.5 103.0
+port_label vdd metal4 -8.0 100.0 -5.0 103.0
+port_label vss metal4 -12.5 100.0 -9.5 103.0
 
 box 0um 0um 1um 1um
 set scale [lindex [box values] 2]

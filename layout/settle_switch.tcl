@@ -10,10 +10,7 @@ proc device {kind x top parameters} {
     global drawn
     set cell settle_switch_${kind}_[join [lmap {key value} $parameters {string map {. p} $value}] _]
     if {![info exists drawn($cell)]} {
-        load $cell -force
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters {guard 0 botc 0}]
-        load settle_switch
+        draw_cell $cell $kind [dict merge $parameters {guard 0 botc 0}]
         set drawn($cell) 1
     }
     set offset [expr {[string match n* $kind] ? 0.155 : 0.18}]
@@ -147,10 +144,7 @@ paint_box nwell 0.2 10.4 69.6 59.0
 # the top plate leaves upward and passes over the island's end.
 set x_cap 34.0
 set y_cap 36.0
-load settle_switch_cap -force
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 20 l 20}]
-load settle_switch
+draw_cell settle_switch_cap cap_mim_m3_1 {w 20 l 20}
 place settle_switch_cap $x_cap $y_cap
 set late_bar [expr {$y_cap + 10.85}]
 paint_box metal4 [expr {$x_cap + 6.0}] [expr {$y_cap + 9.5}] [expr {$x_cap + 8.0}] [expr {$late_bar + 0.25}]
@@ -179,14 +173,10 @@ foreach net $nets {
 
 # ports
 foreach net {vdd vss settle vmid} {
-    box [expr {$track($net) - 0.2}]um [expr {$top - 1}]um [expr {$track($net) + 0.2}]um ${top}um
-    label $net c metal3
-    port make
+    port_label $net metal3 [expr {$track($net) - 0.2}] [expr {$top - 1}] [expr {$track($net) + 0.2}] $top
 }
 foreach net {x out} {
-    box [expr {$track($net) - 0.2}]um ${bottom}um [expr {$track($net) + 0.2}]um [expr {$bottom + 1}]um
-    label $net c metal3
-    port make
+    port_label $net metal3 [expr {$track($net) - 0.2}] $bottom [expr {$track($net) + 0.2}] [expr {$bottom + 1}]
 }
 
 select top cell
